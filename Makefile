@@ -1,0 +1,37 @@
+# eldtrim SCPA build
+
+PDK_ROOT ?= /opt/pdk
+PDK = ihp-sg13g2
+export PDK_ROOT PDK
+
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+SIZES = spice/scpa_sizes.spice eldtrim/sizes.tcl
+
+CELLS = scpa_unit scpa_unit_dummy scpa_switch_k1 scpa_switch_k16 scpa_slice16
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all layouts test clean
+
+all: layouts
+	@tclsh layout/summary.tcl $(CELLS)
+
+layouts: $(GDS)
+
+build/gds/scpa_unit.gds build/gds/scpa_unit_dummy.gds: build/gds/%.gds: layout/scpa_unit.tcl layout/common.tcl $(SIZES)
+	@mkdir -p build/gds build/mag build/log
+	CELL=$* $(MAGIC) layout/scpa_unit.tcl > build/log/$*.log 2>&1 || (tail -20 build/log/$*.log; exit 1)
+
+build/gds/scpa_switch_k%.gds: layout/scpa_switch.tcl layout/common.tcl $(SIZES)
+	@mkdir -p build/gds build/mag build/log
+	CELL=scpa_switch_k$* K=$* $(MAGIC) layout/scpa_switch.tcl > build/log/scpa_switch_k$*.log 2>&1 || (tail -20 build/log/scpa_switch_k$*.log; exit 1)
+
+build/gds/scpa_slice16.gds: layout/scpa_slice16.tcl layout/scpa_unit.tcl layout/scpa_switch.tcl layout/common.tcl $(SIZES)
+	@mkdir -p build/gds build/mag build/log
+	CELL=scpa_slice16 $(MAGIC) layout/scpa_slice16.tcl > build/log/scpa_slice16.log 2>&1 || (tail -20 build/log/scpa_slice16.log; exit 1)
+
+test: layouts
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
