@@ -14,7 +14,9 @@ GDS = $(CELLS:%=build/gds/%.gds)
 .PHONY: all layouts test clean
 
 all: layouts
-	@tclsh layout/summary.tcl $(CELLS)
+	@mkdir -p build/log
+	@CELLS="$(CELLS)" $(MAGIC) layout/summary.tcl > build/log/summary.log 2>&1; status=$$?; \
+		grep "^summary:" build/log/summary.log; exit $$status
 
 layouts: $(GDS)
 
@@ -26,7 +28,7 @@ build/gds/scpa_switch_k%.gds: layout/scpa_switch.tcl layout/common.tcl $(SIZES)
 	@mkdir -p build/gds build/mag build/log
 	CELL=scpa_switch_k$* K=$* $(MAGIC) layout/scpa_switch.tcl > build/log/scpa_switch_k$*.log 2>&1 || (tail -20 build/log/scpa_switch_k$*.log; exit 1)
 
-build/gds/scpa_slice16.gds: layout/scpa_slice16.tcl layout/scpa_unit.tcl layout/scpa_switch.tcl layout/common.tcl $(SIZES)
+build/gds/scpa_slice16.gds: layout/scpa_slice16.tcl build/gds/scpa_unit.gds build/gds/scpa_unit_dummy.gds build/gds/scpa_switch_k16.gds layout/common.tcl $(SIZES)
 	@mkdir -p build/gds build/mag build/log
 	CELL=scpa_slice16 $(MAGIC) layout/scpa_slice16.tcl > build/log/scpa_slice16.log 2>&1 || (tail -20 build/log/scpa_slice16.log; exit 1)
 

@@ -1,0 +1,5 @@
+# Runner case with no test
+package require tcltest
+namespace import ::tcltest::*
+
+cleanupTests

@@ -1,0 +1,2 @@
+* Sizing table with comments only
+
