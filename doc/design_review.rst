@@ -1,7 +1,7 @@
 Design review
 =============
 
-The block's plan ("Harmonic-rejecting SCPA sub-array on SG13G2") was reviewed twice before the first cell was drawn, and every change that the project makes to it is reviewed the same way. A reviewer who had no part in the design gets only the specification and the plan, and tries to break it with a failing case, worked by hand or in a short prototype run at schematic level. The tables below keep each finding with its fix and the test or run that covers it. Where the covering part is not built yet, its row in ``signoff/pending`` carries the rule, and the table says so.
+The block's plan ("Harmonic-rejecting SCPA sub-array on SG13G2") went through two reviews before the first cell was drawn, and every change that the project makes to it goes through one more. The reviewer of a change gets only the specification and the plan with the change, had no part in the design, and tries to break it with a failing case, worked by hand or in a short prototype run at schematic level. The tables below keep each finding with its fix, or the reason for none, and the test or run that covers it. Where the covering part is not built yet, its row in ``signoff/pending`` carries the rule, and the table says so.
 
 First review of the plan
 ------------------------
@@ -78,3 +78,39 @@ Two cases were found by reading the plan and the specification, and each was the
      - false margin on hd3
      - Every bench and the model use one network: the Q = 1 series resonance, then an ideal frequency-independent transformer from 2 x R_opt to the 100 ohm differential load, with no further reactive filtering.
      - Not built yet (``release1:bench:rf``, ``release1:eldtrim:behavioural-model``).
+
+Changes to the plan
+-------------------
+
+The project has made three changes to the plan so far.
+
+1. The switch cell's predriver is two inverters (NAND2, inverter, inverter, switch inverter). With one inverter, a cell whose data line is low would hold its bottom plate at vdd_pa, while the plan holds off cells at vss.
+2. Every cell, and later the whole array, is extracted with wire resistance as well as capacitance in every signed-off run, and C-only extraction is no longer a lever of the CI budget (the first case of the second review).
+3. Every bench and the behavioural model use one stated output network: the Q = 1 series resonance into R_opt, then an ideal frequency-independent transformer from 2 x R_opt to the 100 ohm differential load (the second case of the second review).
+
+The review of these changes ran a generated stand-in of the full block at schematic level: 4 arrays of 19 cells with the changed chain and this release's starting sizes, ideal CMOS LO edges of 30 ps, units as plain 4.607 fF capacitors and the stated network at R_opt = 75.3 ohm. Its decks were not kept in the project, so the figures below are the review's, named by its run, and not this project's runs. It could not break the third change. Under the stated network the 50 degree setting reads -31.2 dBc (run tt_ph50), so the planned phase_50_no_recal fault will fail the hd3 row as intended, and a centre tap on the transformer moves HD3 by 0.16 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - At full code the starting sizes (switch NMOS 0.5 um and PMOS 4 um a unit) draw 24.0 mA at tt and 24.5 mA at ff in switches, predrivers and gating (runs tt255_split, ff255_split), against 19 mA in the plan's current budget. With the plan's other lines (LO distribution, CML buffers, converters, bias) the total is about 31 mA, over the 30 mA idd row, and efficiency falls to 14 to 15 %, at or below the 15 % stretch row. The extra inverter costs only 0.7 mA of this (run tt255_chain1).
+     - blocks idd
+     - None in this release, whose sizes are the plan's starting point. The slice bench shows why the current is high: at tt the pull-up reads 33.7 ohm and the pull-down 85.5 ohm, so a PMOS/NMOS ratio of 8 makes the pull-up 2.5 times stronger than the pull-down at small drain voltage, and the switch PMOS is 89 % of the gate width that the predriver drives. Equation sizing must trade the ratio and width against the bow and the current, and check idd at fast_cold with the LO path before the array is drawn.
+     - Not built yet (``release1:eldtrim:sizing``, the idd row under ``scpa:spec:*``). The slice's on-resistances are printed by every sign-off run.
+   * - With RC stand-in parasitics the same transient took 1.27 to 1.59 times the CPU time of C-only (runs time2_conly, time2_rc1 to time2_rc6), which puts the rf and carry benches at 130 to 154 core-minutes against the 120 of the plan's CI budget. The extraction of the flattened array was not timed.
+     - cost
+     - RC stays on every cell, which costs little here: the whole sign-off run of the central cells takes 8 s on this machine. The budget of the array is redone from a timed extracted transient when the array is drawn. The review's own runs show the time step as the larger lever (27.4 s at a 5 ps step limit against 112.4 s at 1 ps, run time3_rc1 against time2_rc1), although HD3 moved from -50.25 to -47.66 dBc, so a step limit is checked against the -50 dBc floor before it is used. A shortcut for the rf and linearity benches, such as C-only with lumped rail resistance taken from the RC netlist, may stand only where the carry INL and DNL agree with the full RC run.
+     - Not built yet (``release1:cell:array``, ``release1:bench:carry``). CI prints the time of every step and of one extracted transient of the slice.
+   * - At these sizes the rail resistance works against the switch bow, about +0.2 LSB an ohm: INL at code 127 at ss reads -0.48 LSB with no rail resistance and -0.37 LSB at 0.5 ohm (runs ss_127, ss_r0.5_127), so C-only extraction was pessimistic here. The operating-point weights cannot see the rail resistance (116 nA from vdd_pa with a static LO), and the 0.2 LSB agreement between model and carry bench cannot tell a model with rail resistance from one without below about 0.8 ohm. Magic's RC netlist has no temperature coefficient, while the metals have about 3400 to 3800 ppm/K, so the wiring resistance is 1.34 times higher at 125 C than extracted.
+     - false margin, small
+     - The model takes its rail resistance from the RC netlist, not from the operating points, and is held to the transistor level also near code 147, where the rail bow peaks. The temperature error is about 0.03 LSB at 0.5 ohm, and a bench of the array scales its wiring resistance to the corner's temperature where it matters. The slice is not affected in any figure it prints (its wiring adds about 2 ohm to 33.7 ohm).
+     - Not built yet (``release1:eldtrim:behavioural-model``, ``release1:bench:carry``).
+   * - Under the stated network a 3-cycle transient fails the plan's own settling check of 0.1 % in the fundamental between the last two cycles: 0.12 % in an ideal linear network (run lin_settle), and 0.40, 0.62 and 0.89 % at tt, ss and ff at transistor level (runs tt255_open8, ss255_open8, ff_255). Four cycles pass at 0.04, 0.08 and 0.015 %, with ss near the edge.
+     - cost, blocks the rf bench as planned
+     - The rf and carry benches run at least 5 LO cycles and count them in the budget, or start from the steady state. The settling check stays as the plan states it.
+     - Not built yet (``release1:bench:rf``, ``release1:bench:carry``).

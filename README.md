@@ -40,6 +40,10 @@ The predriver has two inverters, so a cell whose data line is low holds its bott
 
 At these starting sizes the pull-up is 2.5 times stronger than the pull-down at small drain voltage, because a PMOS/NMOS ratio of 8 more than makes up for the kit's mobility ratio. `make test` compares the two products of on-resistance and capacitance at tt with a hand calculation from the kit's models (16 units at 1.5 fF/um2 and 0.04 fF/um, and the on-resistance of one device from `tests/cases/ron_device.sp`), within 30 %.
 
+## CI cost
+
+`.ci/run` on a clean clone took 17 s on this machine with 8 cores: 3 s for `make`, 5 s for `make test` and 8 s for `signoff run`. The extracted scpa_slice16 holds 19 transistors (one for each finger), 28 cap_cmim, 239 wire resistors and 126 wire capacitors, and one 3-cycle 0.9 GHz transient of it takes 1.2 s on one thread for 3377 timepoints, a count set by the 1 ps step limit. The slice test prints that time on every run.
+
 ## Repository
 
 | folder | contents |
