@@ -70,11 +70,11 @@ Two cases were found by reading the plan and the specification, and each was the
      - Severity
      - Fix
      - Covered by
-   * - Resistance in vdd_pa and vss makes the amplitude fall with the square of the code. C-only extraction removes it, and a model of capacitances and switch resistances alone cannot see it. In ``benches/review/rail_resistance.sp`` (ideal switches of equal on-resistance, R_opt 100 ohm, 1 ohm a rail) the fundamental is 0.3703 V at code 127 against 0.7417 V at 255, so INL at code 127 is +0.31 LSB, and the full-code amplitude falls 0.97 %. That is a third of the case's estimate of 0.9 LSB, but the bend is real and grows with the rail resistance.
+   * - Resistance in vdd_pa and vss makes the amplitude fall with the square of the code. C-only extraction removes it, and a model of capacitances and switch resistances alone cannot see it. In ``benches/review/rail_resistance.sp`` (ideal switches of equal on-resistance, R_opt 100 ohm, 1 ohm a rail) the fundamental is 0.3703 V at code 127 against 0.7417 V at 255, so INL at code 127 is +0.31 LSB, and the full-code amplitude falls 0.97 %. That is a third of the case's estimate of 0.9 LSB, but the bend is real and grows with the rail resistance. The full-code drop agrees with a hand calculation, in which the 1 ohm rail adds to the 2 ohm switch resistance in each half cycle (100/103 against 100/102, -0.97 %).
      - degrades inl margin, blinds inl
      - Every cell is extracted with wire resistance (``parasitics = "rc"`` in ``signoff/scpa.toml``), and C-only extraction is no longer a lever of the CI budget. The behavioural model carries the rail resistance, and any extraction shortcut must agree with the RC netlist in carry INL and DNL.
      - The central cells pass pex with resistance on every CI run. The array, the model and the carry agreement are not built yet (``release1:cell:array``, ``release1:eldtrim:behavioural-model``, ``release1:bench:carry``).
-   * - The plan lets the output network transform the load with its topology open. In ``benches/review/network_filtering.sp`` (R_opt 100 ohm, Q = 1, a 50 degree phase setting) the series resonance alone gives HD3 of -29.5 dBc and fails the hd3 row, while the same block with an L match to 50 ohm (shunt C of 100 ohm, series L of 50 ohm) gives -42.1 dBc and passes.
+   * - The plan lets the output network transform the load with its topology open. In ``benches/review/network_filtering.sp`` (R_opt 100 ohm, Q = 1, a 50 degree phase setting) the series resonance alone gives HD3 of -29.5 dBc and fails the hd3 row, while the same block with an L match to 50 ohm (shunt C of 100 ohm, series L of 50 ohm) gives -42.1 dBc and passes. The first figure agrees with a hand calculation: the square wave's third harmonic is -9.5 dB, the network takes 9.1 dB more (its impedance at 3 f is 2.85 R_opt), and the 50 degree setting cancels a further 10.9 dB (cos 75 / cos 25), so -29.5 dBc.
      - false margin on hd3
      - Every bench and the model use one network: the Q = 1 series resonance, then an ideal frequency-independent transformer from 2 x R_opt to the 100 ohm differential load, with no further reactive filtering.
      - Not built yet (``release1:bench:rf``, ``release1:eldtrim:behavioural-model``).
