@@ -1,7 +1,7 @@
 # Hand calculation checks
 
 namespace eval ::eldtrim::handcalc {
-    namespace export cmim_coefficients cmim printed values compare judge levels worst format_row
+    namespace export cmim_coefficients cmim printed values compare judge levels format_row
 }
 
 # Accept one finite real number
@@ -166,20 +166,6 @@ proc ::eldtrim::handcalc::levels {up down supply fraction} {
             error $error pass [expr {abs($error) <= $fraction}]]
     }
     return $rows
-}
-
-# Pick the row with the largest error
-proc ::eldtrim::handcalc::worst {rows} {
-    if {[llength $rows] == 0} {
-        error "no row to pick from"
-    }
-    set chosen [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        if {abs([dict get $row error]) > abs([dict get $chosen error])} {
-            set chosen $row
-        }
-    }
-    return $chosen
 }
 
 # Format one compared figure as a line

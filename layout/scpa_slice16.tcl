@@ -183,19 +183,20 @@ proc ::scpa_slice::draw {geometry} {
 
 if {[catch {
     set cell scpa_slice16
-    set switch_mag build/mag/$::scpa_slice::switch_cell.mag
-    if {![file exists $switch_mag]} {
-        error "$switch_mag is missing, so make build/gds/$::scpa_slice::switch_cell.gds first"
+    foreach part [list $::scpa_slice::switch_cell scpa_unit scpa_unit_dummy] {
+        if {![file exists build/mag/$part.mag]} {
+            error "build/mag/$part.mag is missing, so make build/gds/$part.gds first"
+        }
     }
     file delete build/mag/$cell.mag build/gds/$cell.gds
     random seed 1
 
-    # Read the switch cell and draw the unit cells
+    # Read the switch and unit cells as built
     addpath build/mag
-    load $::scpa_slice::switch_cell
+    foreach part [list $::scpa_slice::switch_cell scpa_unit scpa_unit_dummy] {
+        load $part
+    }
     set geometry [::scpa_unit::geometry [::eldtrim::sizes::read spice/scpa_sizes.spice]]
-    ::scpa_unit::build scpa_unit $geometry
-    ::scpa_unit::build scpa_unit_dummy $geometry
 
     cellname create $cell
     lassign [::scpa_slice::draw $geometry] width height

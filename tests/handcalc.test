@@ -140,20 +140,6 @@ test handcalc-3.6 {a garbled level fails} {
     failure {eldtrim::handcalc::levels high 0.0 1.2 0.05}
 } {bp_up_v is not a number: 'high'}
 
-test handcalc-4.1 {the worst row, larger error last} {
-    set rows [eldtrim::handcalc::judge {a 10.0 b 10.0} {a 11.0 b 7.0} 0.25]
-    dict get [eldtrim::handcalc::worst $rows] name
-} b
-
-test handcalc-4.2 {the worst row, larger error first} {
-    set rows [eldtrim::handcalc::judge {a 10.0 b 10.0} {a 7.0 b 11.0} 0.25]
-    dict get [eldtrim::handcalc::worst $rows] name
-} a
-
-test handcalc-4.3 {no rows to pick from fails} {
-    failure {eldtrim::handcalc::worst {}}
-} {no row to pick from}
-
 test handcalc-5.1 {a printed figure} {
     eldtrim::handcalc::printed "Doing analysis\nnmos_ohm = 157.578\npmos_ohm = 253.833\n" pmos_ohm
 } 253.833
