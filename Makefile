@@ -11,14 +11,22 @@ SIZES = spice/scpa_sizes.spice eldtrim/sizes.tcl
 CELLS = scpa_unit scpa_unit_dummy scpa_switch_k1 scpa_switch_k16 scpa_slice16
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts test clean
+.PHONY: all build size layouts test clean
 
-all: layouts
+all: build
+
+build: size layouts
 	@mkdir -p build/log
 	@CELLS="$(CELLS)" $(MAGIC) layout/summary.tcl > build/log/summary.log 2>&1; status=$$?; \
 		grep "^summary:" build/log/summary.log; exit $$status
 
-layouts: $(GDS)
+# Size the block; the table is rewritten only when its contents change
+size:
+	@mkdir -p build/log
+	tclsh eldtrim/eldtrim.tcl size --run build/eldtrim/size
+
+layouts: size
+	@$(MAKE) --no-print-directory $(GDS)
 
 build/gds/scpa_unit.gds build/gds/scpa_unit_dummy.gds: build/gds/%.gds: layout/scpa_unit.tcl layout/common.tcl $(SIZES)
 	@mkdir -p build/gds build/mag build/log
@@ -32,7 +40,7 @@ build/gds/scpa_slice16.gds: layout/scpa_slice16.tcl build/gds/scpa_unit.gds buil
 	@mkdir -p build/gds build/mag build/log
 	CELL=scpa_slice16 $(MAGIC) layout/scpa_slice16.tcl > build/log/scpa_slice16.log 2>&1 || (tail -20 build/log/scpa_slice16.log; exit 1)
 
-test: layouts
+test: build
 	tclsh tests/all.tcl
 
 clean:

@@ -1,2 +1,6 @@
 package ifneeded eldtrim::sizes 0.1 [list source [file join $dir sizes.tcl]]
 package ifneeded eldtrim::handcalc 0.1 [list source [file join $dir handcalc.tcl]]
+package ifneeded eldtrim::model 0.1 [list source [file join $dir model.tcl]]
+package ifneeded eldtrim::kit 0.1 [list source [file join $dir kit.tcl]]
+package ifneeded eldtrim::size 0.1 [list source [file join $dir size.tcl]]
+package ifneeded eldtrim::check 0.1 [list source [file join $dir check.tcl]]

@@ -22,17 +22,18 @@ proc read_case {name} {
 
 set table [eldtrim::sizes::read [file join $root spice scpa_sizes.spice]]
 puts "sizes: [dict size $table] sizes in spice/scpa_sizes.spice"
+set fixed [read_case sizes_reader.spice]
 
 test sizes-1.1 {a size in SI} {
-    near [eldtrim::sizes::value $table k16_sw_wp] 64e-6
+    near [eldtrim::sizes::value $fixed k16_sw_wp] 64e-6
 } 1
 
 test sizes-1.2 {a size in um} {
-    near [eldtrim::sizes::value $table k16_sw_wp 1e-6] 64.0
+    near [eldtrim::sizes::value $fixed k16_sw_wp 1e-6] 64.0
 } 1
 
 test sizes-1.3 {a count without suffix} {
-    eldtrim::sizes::value $table k16_sw_nfp
+    eldtrim::sizes::value $fixed k16_sw_nfp
 } 8.0
 
 test sizes-1.4 {every suffix scales} {

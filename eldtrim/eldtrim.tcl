@@ -1,0 +1,47 @@
+# eldtrim command line
+
+package require Tcl 8.6
+set here [file dirname [file normalize [info script]]]
+lappend auto_path $here
+package require eldtrim::size
+package require eldtrim::check
+
+# Print the usage and leave
+proc usage {{status 2}} {
+    puts stderr "usage: tclsh eldtrim/eldtrim.tcl size \[--vdd V] \[--load OHM] \[--freq HZ] \[--q Q] \[--ropt OHM]"
+    puts stderr "           \[--bits 8] \[--split 4+4] \[--pout DBM] \[--inl LSB] \[--current MA] \[--fanout F]"
+    puts stderr "           \[--table FILE] \[--spec FILE] \[--run FOLDER]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl check-sizes \[--table FILE] \[--spec FILE] \[--run FOLDER]"
+    exit $status
+}
+
+# Run one command, turning its errors into a message and exit code 1
+proc main {arguments} {
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    switch -- $command {
+        size {
+            set code [catch {eldtrim::size::main $rest} message]
+        }
+        check-sizes {
+            set code [catch {eldtrim::check::main $rest} message]
+        }
+        help - -h - --help {
+            usage 0
+        }
+        default {
+            puts stderr "eldtrim: unknown command '$command'"
+            usage
+        }
+    }
+    if {$code} {
+        puts stderr "eldtrim $command: $message"
+        exit 1
+    }
+    if {$message ne ""} {
+        exit $message
+    }
+    exit 0
+}
+
+main $argv

@@ -1,0 +1,603 @@
+# Equation sizing of the SCPA sub-array
+
+package require eldtrim::handcalc
+package require eldtrim::model
+package require eldtrim::kit
+
+namespace eval ::eldtrim::size {
+    namespace export options defaults network switch_cell chain cml paper search table
+    variable pi 3.14159265358979323846
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Options and their defaults
+    variable defaults {
+        vdd 1.2 load 100 freq 0.9e9 q 1 ropt {} bits 8 split 4+4
+        pout 6.5 inl 0.6 current 27 fanout 4
+        table spice/scpa_sizes.spice spec signoff/scpa.limits.toml run build/eldtrim/size
+    }
+
+    # Drawing and budget choices
+    variable grid 0.005
+    variable min_width 0.15
+    variable max_finger 8.0
+    variable length 0.13
+    variable predriver_ratio 2.0
+    variable side_step 0.01
+    variable cell_units {1 2 4 8 16}
+    variable lo_wiring_ff 100.0
+    variable lo_path_ma 2.5
+    variable bias_ma 0.1
+    variable nominal_phase 85
+
+    # Search grid: R_opt a side, NMOS time constant over the LO period, PMOS/NMOS ratio
+    # A unit time constant above 1 % of the period gives bottom-plate edges over
+    # about 2.2 % of the period, where the fundamental starts to lose more than
+    # 0.1 % to the edge and the model's ideal edges stop holding.
+    variable tau_limit 0.01
+    variable ropt_grid {50 60 75 90}
+    variable tau_grid {0.0025 0.005 0.0075 0.01 0.015 0.02}
+    variable ratio_grid {2 equal 4 6 8}
+
+    # CML buffer choices
+    variable cml_swing 0.35
+    variable cml_load_ff 50.0
+    variable cml_bandwidth 4.0
+    variable cml_nx 4
+    variable cml_ibias 100e-6
+    variable cml_common_mode 1.05
+    variable cml_input_swing 0.4
+    variable cml_rppd_width 1.0
+    variable bvceo 1.4
+    variable reverse_vbe_limit 0.4
+}
+
+# Parse the command line of size into an options dict
+# Bad input raises an error before anything is simulated or written.
+proc ::eldtrim::size::options {arguments} {
+    variable defaults
+    set options $defaults
+    if {[llength $arguments] % 2} {
+        error "options come in pairs, such as --vdd 1.2; '[lindex $arguments end]' has no value"
+    }
+    foreach {flag value} $arguments {
+        if {![regexp {^--([a-z]+)$} $flag -> key] || ![dict exists $defaults $key]} {
+            error "unknown option '$flag'"
+        }
+        dict set options $key $value
+    }
+    foreach key {vdd load freq q pout inl current fanout} {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "--$key must be a number, not '$value'"
+        }
+    }
+    foreach key {vdd load freq q inl current fanout} {
+        if {[dict get $options $key] <= 0} {
+            error "--$key must be above zero, not [dict get $options $key]"
+        }
+    }
+    set ropt [dict get $options ropt]
+    if {$ropt ne ""} {
+        if {![string is double -strict $ropt] || [string match -nocase *n* $ropt]} {
+            error "--ropt must be a number, not '$ropt'"
+        }
+        if {$ropt <= 0} {
+            error "--ropt must be above zero, not $ropt"
+        }
+    }
+    if {![string is integer -strict [dict get $options bits]]} {
+        error "--bits must be a whole number, not '[dict get $options bits]'"
+    }
+    if {![regexp {^([0-9]+)\+([0-9]+)$} [dict get $options split] -> thermometer binary]} {
+        error "--split must be thermometer+binary bits, such as 4+4, not '[dict get $options split]'"
+    }
+    if {$thermometer + $binary != [dict get $options bits]} {
+        error "--split $thermometer+$binary does not add up to --bits [dict get $options bits]"
+    }
+    if {$thermometer != 4 || $binary != 4} {
+        error "the array is built for 4 thermometer and 4 binary bits, not $thermometer+$binary"
+    }
+    return $options
+}
+
+# Snap a width in um to the grid, at least the minimum
+proc ::eldtrim::size::snap_width {width} {
+    variable grid
+    variable min_width
+    set steps [expr {round($width / $grid)}]
+    return [expr {max($min_width, $steps * $grid)}]
+}
+
+# Figures recomputed from the paper
+proc ::eldtrim::size::paper {} {
+    variable pi
+    set loss [expr {20.0 * log10(cos(30.0 * $pi / 180.0))}]
+    set rate 500e6
+    return [dict create summing_loss_db $loss notch_n8_hz [expr {$rate / (2 * 8)}] notch_n6_hz [expr {$rate / (2 * 6)}]]
+}
+
+# Unit count of one array (one phase, one side)
+proc ::eldtrim::size::array_units {options} {
+    lassign [split [dict get $options split] +] thermometer binary
+    return [expr {(1 << ($thermometer + $binary)) - 1}]
+}
+
+# Size the output network and the unit capacitor for a wanted R_opt
+# The unit side is rounded to the drawing step, and R_opt then follows the
+# drawn capacitance, so that the loaded Q stays exactly as asked.
+proc ::eldtrim::size::network {options coefficients ropt_wanted} {
+    variable pi
+    variable side_step
+    set freq [dict get $options freq]
+    set q [dict get $options q]
+    set omega [expr {2.0 * $pi * $freq}]
+    set units [expr {2 * [array_units $options]}]
+
+    set c_side_wanted [expr {1.0 / ($omega * $q * $ropt_wanted)}]
+    set unit_wanted [expr {$c_side_wanted / $units}]
+
+    # Solve CJ s^2 + 4 CJSW s = C for the side in um
+    set area [dict get $coefficients area]
+    set perimeter [dict get $coefficients perimeter]
+    set side_exact [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter * $perimeter + 4.0 * $area * $unit_wanted)) / (2.0 * $area)}]
+    set side [expr {round($side_exact / $side_step) * $side_step}]
+    set unit_c [::eldtrim::handcalc::cmim $side $coefficients 1]
+    set c_side [expr {$units * $unit_c}]
+    set ropt [expr {1.0 / ($omega * $q * $c_side)}]
+    set inductance [expr {1.0 / ($omega * $omega * $c_side)}]
+    set turns [expr {sqrt([dict get $options load] / (2.0 * $ropt))}]
+    return [dict create ropt_wanted $ropt_wanted c_side_wanted $c_side_wanted unit_wanted $unit_wanted \
+        side_exact $side_exact side $side unit_c $unit_c c_side $c_side ropt $ropt inductance $inductance turns $turns]
+}
+
+# Split a width into power-of-two fingers of at most the largest finger
+proc ::eldtrim::size::fingers {width} {
+    variable max_finger
+    set count 1
+    while {$width / $count > $max_finger + 1e-9} {
+        set count [expr {$count * 2}]
+    }
+    set finger [snap_width [expr {$width / $count}]]
+    return [list [expr {$count * $finger}] $count]
+}
+
+# Size the chain of one switch cell of k units from the unit widths
+# Each stage drives the next at the stated fan-out in gate charge. The NAND2
+# has its series NMOS at twice the width of an inverter's.
+proc ::eldtrim::size::switch_cell {k wn wp devices fanout} {
+    variable predriver_ratio
+    set gate_n [dict get $devices nmos_gate_ff_um]
+    set gate_p [dict get $devices pmos_gate_ff_um]
+    set beta $predriver_ratio
+
+    lassign [fingers [expr {$k * $wn}]] sw_wn sw_nfn
+    lassign [fingers [expr {$k * $wp}]] sw_wp sw_nfp
+    set load [expr {$sw_wn * $gate_n + $sw_wp * $gate_p}]
+
+    set base [expr {$load / $fanout / ($gate_n + $beta * $gate_p)}]
+    lassign [fingers $base] pre2_wn pre2_nfn
+    lassign [fingers [expr {$beta * $base}]] pre2_wp pre2_nfp
+    set load [expr {$pre2_wn * $gate_n + $pre2_wp * $gate_p}]
+
+    set base [expr {$load / $fanout / ($gate_n + $beta * $gate_p)}]
+    set pre1_wn [snap_width $base]
+    set pre1_wp [snap_width [expr {$beta * $base}]]
+    set load [expr {$pre1_wn * $gate_n + $pre1_wp * $gate_p}]
+
+    set base [expr {$load / $fanout / (2.0 * $gate_n + $beta * $gate_p)}]
+    set nand_wn [snap_width [expr {2.0 * $base}]]
+    set nand_wp [snap_width [expr {$beta * $base}]]
+
+    return [dict create k $k sw_wn $sw_wn sw_nfn $sw_nfn sw_wp $sw_wp sw_nfp $sw_nfp \
+        pre2_wn $pre2_wn pre2_nfn $pre2_nfn pre2_wp $pre2_wp pre2_nfp $pre2_nfp \
+        pre1_wn $pre1_wn pre1_wp $pre1_wp nand_wn $nand_wn nand_wp $nand_wp]
+}
+
+# Charge in fF that one cycle of an asserted cell takes from vdd_pa and vdd,
+# and that the LO line takes at its NAND2 input
+proc ::eldtrim::size::cell_charge {cell devices} {
+    set gate_n [dict get $devices nmos_gate_ff_um]
+    set gate_p [dict get $devices pmos_gate_ff_um]
+    set drain_n [dict get $devices nmos_drain_ff_um]
+    set drain_p [dict get $devices pmos_drain_ff_um]
+    dict with cell {}
+
+    # Bottom-plate drains swing on vdd_pa
+    set switch [expr {$sw_wn * $drain_n + $sw_wp * $drain_p}]
+
+    # Every inner node swings once a cycle on vdd
+    set node_g [expr {$sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p}]
+    set node_p1 [expr {$pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p}]
+    set node_nb [expr {$pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p}]
+    set lo [expr {$nand_wn * $gate_n + $nand_wp * $gate_p}]
+    return [dict create vdd_pa $switch vdd [expr {$node_g + $node_p1 + $node_nb}] lo $lo]
+}
+
+# Build the model of one design at one corner
+proc ::eldtrim::size::model_of {options design devices coefficients} {
+    set side [dict get $design side]
+    set unit_c [::eldtrim::handcalc::cmim $side $coefficients 1]
+    set unit_rn [expr {[dict get $devices nmos_ron_ohm_um] / [dict get $design wn]}]
+    set unit_rp [expr {[dict get $devices pmos_ron_ohm_um] / [dict get $design wp]}]
+    lassign [split [dict get $options split] +] thermometer binary
+    set cells [::eldtrim::model::array $thermometer $binary $unit_c $unit_rp $unit_rn]
+    return [::eldtrim::model::create [dict create vdd [dict get $options vdd] freq [dict get $options freq] \
+        ropt [dict get $design ropt] inductance [dict get $design inductance] load [dict get $options load] \
+        thermometer_bits $thermometer binary_bits $binary ap $cells an $cells bp $cells bn $cells]]
+}
+
+# Evaluate a design at one corner: Pout, INL at the major carry, currents
+proc ::eldtrim::size::evaluate {options design devices coefficients} {
+    variable nominal_phase
+    variable lo_wiring_ff
+    variable lo_path_ma
+    variable bias_ma
+    variable cell_units
+
+    set model [model_of $options $design $devices $coefficients]
+    set full [expr {(1 << [dict get $options bits]) - 1}]
+    set half [expr {$full / 2}]
+    set results [::eldtrim::model::sweep $model [list 0 $half [expr {$half + 1}] $full] $nominal_phase]
+    set amplitudes [lmap result $results {::eldtrim::model::magnitude [dict get $result h1]}]
+    lassign $amplitudes zero low high top
+    set lsb [expr {($top - $zero) / $full}]
+    set inl_low [expr {($low - $zero) / $lsb - $half}]
+    set inl_high [expr {($high - $zero) / $lsb - $half - 1}]
+    set dnl [expr {($high - $low) / $lsb - 1.0}]
+    set last [lindex $results end]
+    set pout [dict get $last pout_w]
+
+    # Switched charge of every asserted cell at full code, four arrays
+    set vdd [dict get $options vdd]
+    set freq [dict get $options freq]
+    set switch_ff 0.0
+    set driver_ff 0.0
+    set lo_ff 0.0
+    foreach k [dict get $design line_units] {
+        set charge [cell_charge [dict get $design cells $k] $devices]
+        set switch_ff [expr {$switch_ff + 4 * [dict get $charge vdd_pa]}]
+        set driver_ff [expr {$driver_ff + 4 * [dict get $charge vdd]}]
+        set lo_ff [expr {$lo_ff + 4 * [dict get $charge lo]}]
+    }
+    set lo_ff [expr {$lo_ff + 4 * $lo_wiring_ff}]
+    set scale [expr {$vdd * $freq * 1e-15 * 1e3}]
+    set pa_ma [expr {[dict get $last idd_pa] * 1e3 + $switch_ff * $scale}]
+    set driver_ma [expr {$driver_ff * $scale}]
+    set lo_ma [expr {$lo_ff * $scale}]
+    set total_ma [expr {$pa_ma + $driver_ma + $lo_ma + $lo_path_ma + $bias_ma}]
+    return [dict create pout_dbm [expr {10.0 * log10($pout / 1e-3)}] h1_v $top \
+        inl_127 $inl_low inl_128 $inl_high dnl_128 $dnl \
+        pa_ma $pa_ma driver_ma $driver_ma lo_ma $lo_ma array_ma [expr {$pa_ma + $driver_ma}] \
+        total_ma $total_ma eff_pct [expr {100.0 * $pout / ($vdd * $total_ma * 1e-3)}]]
+}
+
+# Put together one design point from R_opt, NMOS width and ratio
+proc ::eldtrim::size::design {options network wn wp devices} {
+    variable cell_units
+    set cells [dict create]
+    foreach k $cell_units {
+        dict set cells $k [switch_cell $k $wn $wp $devices [dict get $options fanout]]
+    }
+    lassign [split [dict get $options split] +] thermometer binary
+    set design [dict merge $network [dict create wn $wn wp $wp cells $cells \
+        line_units [::eldtrim::model::line_units $thermometer $binary]]]
+    return $design
+}
+
+# Search the trade of R_opt, switch width and ratio at tt
+proc ::eldtrim::size::search {options devices coefficients} {
+    variable ropt_grid
+    variable tau_grid
+    variable ratio_grid
+    variable tau_limit
+    set period [expr {1.0 / [dict get $options freq]}]
+    set equal [expr {[dict get $devices pmos_ron_ohm_um] / [dict get $devices nmos_ron_ohm_um]}]
+    set ropts $ropt_grid
+    if {[dict get $options ropt] ne ""} {
+        set ropts [list [dict get $options ropt]]
+    }
+
+    set rows {}
+    foreach ropt $ropts {
+        set network [network $options $coefficients $ropt]
+        foreach fraction $tau_grid {
+            set wn [snap_width [expr {[dict get $devices nmos_ron_ohm_um] * [dict get $network unit_c] * 1e6 / ($fraction * $period) * 1e-6}]]
+            foreach ratio $ratio_grid {
+                if {$ratio eq "equal"} {
+                    set ratio $equal
+                }
+                set wp [snap_width [expr {$ratio * $wn}]]
+                set design [design $options $network $wn $wp $devices]
+                set figures [evaluate $options $design $devices $coefficients]
+                set meets [expr {$fraction <= $tau_limit
+                    && [dict get $figures pout_dbm] >= [dict get $options pout]
+                    && abs([dict get $figures inl_127]) <= [dict get $options inl]
+                    && [dict get $figures total_ma] <= [dict get $options current]}]
+                lappend rows [dict create ropt [dict get $network ropt] side [dict get $network side] \
+                    tau_fraction $fraction wn $wn wp $wp ratio [expr {$wp / $wn}] \
+                    figures $figures meets $meets design $design]
+            }
+        }
+    }
+    return $rows
+}
+
+# Pick the design of highest efficiency among those that meet every target
+proc ::eldtrim::size::choose {rows} {
+    set best {}
+    foreach row $rows {
+        if {![dict get $row meets]} {
+            continue
+        }
+        if {$best eq "" || [dict get $row figures eff_pct] > [dict get $best figures eff_pct]} {
+            set best $row
+        }
+    }
+    if {$best eq ""} {
+        error "no searched design meets the targets"
+    }
+    return $best
+}
+
+# Size the CML LO buffer and bound its npn13G2 voltages at each corner
+proc ::eldtrim::size::cml {options} {
+    variable pi
+    variable cml_swing
+    variable cml_load_ff
+    variable cml_bandwidth
+    variable cml_ibias
+    variable cml_nx
+    variable cml_rppd_width
+    set freq [dict get $options freq]
+
+    # Load for the bandwidth, tail for the swing, mirror from ibias
+    set rload_wanted [expr {1.0 / (2.0 * $pi * $cml_bandwidth * $freq * $cml_load_ff * 1e-15)}]
+    set mirror [expr {max(1, round($cml_swing / $rload_wanted / $cml_ibias))}]
+    set tail [expr {$mirror * $cml_ibias}]
+    set rload [expr {$cml_swing / $tail}]
+    return [dict create rload_wanted $rload_wanted mirror $mirror tail $tail rload $rload \
+        nx $cml_nx rppd_width $cml_rppd_width bandwidth [expr {1.0 / (2.0 * $pi * $rload * $cml_load_ff * 1e-15)}]]
+}
+
+# Draw the rppd bar and bound the pair's voltages from the corner figures
+proc ::eldtrim::size::cml_corners {options cml devices_by_corner} {
+    variable cml_common_mode
+    variable cml_input_swing
+    variable cml_rppd_width
+    variable side_step
+    variable bvceo
+    variable reverse_vbe_limit
+    set vdd [dict get $options vdd]
+    set typical [dict get $devices_by_corner tt]
+    set length [expr {([dict get $cml rload] - [dict get $typical rppd_ends_ohm]) / [dict get $typical rppd_ohm_um]}]
+    set length [expr {round($length / $side_step) * $side_step}]
+    if {$length <= 0} {
+        error "the rppd load of [dict get $cml rload] ohm is shorter than its contacts"
+    }
+    dict set cml rppd_length $length
+
+    set base_high [expr {$cml_common_mode + $cml_input_swing / 4.0}]
+    set base_low [expr {$cml_common_mode - $cml_input_swing / 4.0}]
+    set bounds [dict create]
+    dict for {corner devices} $devices_by_corner {
+        set resistance [expr {[dict get $devices rppd_ohm_um] * $length + [dict get $devices rppd_ends_ohm]}]
+        set emitter [expr {$base_high - [dict get $devices npn_vbe_v]}]
+        set collector_on [expr {$vdd - [dict get $cml tail] * $resistance}]
+        dict set bounds $corner [dict create rload $resistance vbe [dict get $devices npn_vbe_v] \
+            tail_v $emitter vce_on [expr {$collector_on - $emitter}] vce_off [expr {$vdd - $emitter}] \
+            reverse_vbe [expr {$emitter - $base_low}]]
+    }
+    dict set cml corners $bounds
+    set vce_max [tcl::mathfunc::max {*}[lmap {name bound} $bounds {dict get $bound vce_off}]]
+    set reverse_max [tcl::mathfunc::max {*}[lmap {name bound} $bounds {dict get $bound reverse_vbe}]]
+    dict set cml vce_max $vce_max
+    dict set cml reverse_vbe_max $reverse_max
+    dict set cml vce_ok [expr {$vce_max < $bvceo}]
+    dict set cml reverse_vbe_ok [expr {$reverse_max < $reverse_vbe_limit}]
+    return $cml
+}
+
+# Format a length in um as a SPICE number
+proc ::eldtrim::size::microns {value} {
+    return [format %.3fu $value]
+}
+
+# Write the sizing table that the netlists and layout generators read
+proc ::eldtrim::size::table {options chosen cml} {
+    variable length
+    variable cell_units
+    set design [dict get $chosen design]
+    set lines {}
+    lappend lines "* Generated by 'tclsh eldtrim/eldtrim.tcl size' (eldtrim/size.tcl): change the generator, not this file"
+    lappend lines "* SCPA sizes at [dict get $options vdd] V, [expr {[dict get $options freq] / 1e9}] GHz, Q = [dict get $options q]"
+    lappend lines ""
+    lappend lines "* Output network a side, and the ideal transformer's turns to the load"
+    lappend lines [format ".param ropt = %.3f" [dict get $design ropt]]
+    lappend lines [format ".param c_side = %.4fp" [expr {[dict get $design c_side] * 1e12}]]
+    lappend lines [format ".param l_series = %.4fn" [expr {[dict get $design inductance] * 1e9}]]
+    lappend lines [format ".param turns = %.5f" [dict get $design turns]]
+    lappend lines ""
+    lappend lines "* Unit capacitor, cap_cmim, square"
+    lappend lines ".param unit_side = [microns [dict get $design side]]"
+    lappend lines ""
+    lappend lines "* Switch inverter a unit of capacitance"
+    lappend lines ".param sw_l = [microns $length]"
+    lappend lines ".param sw_wn = [microns [dict get $design wn]]"
+    lappend lines ".param sw_wp = [microns [dict get $design wp]]"
+    foreach k $cell_units {
+        set cell [dict get $design cells $k]
+        lappend lines ""
+        lappend lines "* Switch cell of $k unit[expr {$k == 1 ? "" : "s"}]"
+        foreach name {sw_wn sw_nfn sw_wp sw_nfp pre2_wn pre2_nfn pre2_wp pre2_nfp pre1_wn pre1_wp nand_wn nand_wp} {
+            set value [dict get $cell $name]
+            if {[string match *_nf? $name]} {
+                lappend lines ".param k${k}_$name = $value"
+            } else {
+                lappend lines ".param k${k}_$name = [microns $value]"
+            }
+        }
+    }
+    lappend lines ""
+    lappend lines "* CML LO buffer: npn13G2 pair on rppd loads, tail mirrored from ibias"
+    lappend lines [format ".param cml_itail = %.1fu" [expr {[dict get $cml tail] * 1e6}]]
+    lappend lines ".param cml_mirror = [dict get $cml mirror]"
+    lappend lines ".param cml_nx = [dict get $cml nx]"
+    lappend lines [format ".param cml_rload = %.1f" [dict get $cml rload]]
+    lappend lines ".param cml_rppd_w = [microns [dict get $cml rppd_width]]"
+    lappend lines ".param cml_rppd_l = [microns [dict get $cml rppd_length]]"
+    return "[join $lines \n]\n"
+}
+
+package provide eldtrim::size 0.1
+
+# Read the MIM coefficients of each corner from the kit
+proc ::eldtrim::size::coefficients {corners} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) $::eldtrim::kit::kit libs.tech ngspice models]
+    set result [dict create]
+    dict for {name corner} $corners {
+        dict set result $name [::eldtrim::handcalc::cmim_coefficients $models/cornerCAP.lib \
+            $models/capacitors_mod.lib cap_[dict get $corner cap]]
+    }
+    return $result
+}
+
+# Print the searched trade, one design a line
+proc ::eldtrim::size::print_trade {rows chosen} {
+    puts "size: trade at tt, phase code 85, full code for Pout and current"
+    puts [format "size: %8s %6s %7s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
+        R_opt side tau/T wn wp ratio Pout INL127 array total eff meets]
+    puts [format "size: %8s %6s %7s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
+        ohm um % um um "" dBm LSB mA mA % ""]
+    foreach row $rows {
+        set figures [dict get $row figures]
+        set mark [expr {$row eq $chosen ? "<-" : ""}]
+        puts [format "size: %8.2f %6.2f %7.2f %6.3f %6.3f %6.2f %8.2f %8.3f %8.2f %8.2f %8.2f %5s %s" \
+            [dict get $row ropt] [dict get $row side] [expr {100.0 * [dict get $row tau_fraction]}] \
+            [dict get $row wn] [dict get $row wp] [dict get $row ratio] [dict get $figures pout_dbm] \
+            [dict get $figures inl_127] [dict get $figures array_ma] [dict get $figures total_ma] \
+            [dict get $figures eff_pct] [expr {[dict get $row meets] ? "yes" : "no"}] $mark]
+    }
+}
+
+# Size the block, print every derived figure and write the table
+proc ::eldtrim::size::main {arguments} {
+    variable root
+    variable cml_common_mode
+    variable cml_input_swing
+    variable cell_units
+    variable bvceo
+    variable reverse_vbe_limit
+    set options [options $arguments]
+    set corners [::eldtrim::kit::corners [dict get $options spec]]
+    foreach name {tt slow_hot fast_cold} {
+        if {![dict exists $corners $name]} {
+            error "[dict get $options spec] has no corner $name"
+        }
+    }
+    dict for {name corner} $corners {
+        dict set corners $name vdd [dict get $options vdd]
+    }
+
+    # Kit figures at every corner
+    set cml [cml $options]
+    set parameters [list cml_tail [dict get $cml tail] cml_nx [dict get $cml nx] \
+        cml_base [expr {$cml_common_mode + $cml_input_swing / 4.0}] \
+        cml_collector [expr {[dict get $options vdd] - [dict get $cml tail] * [dict get $cml rload]}]]
+    puts "size: simulating the device figures at [join [dict keys $corners] {, }]"
+    set devices [::eldtrim::kit::devices $corners [file join [dict get $options run] devices] $parameters]
+    set coefficients [coefficients $corners]
+    dict for {name figures} $devices {
+        puts "size: $name [join [lmap {key value} $figures {format "%s %.5g" $key $value}] {, }]"
+    }
+
+    # Search at tt and check the chosen design at every corner
+    set typical [dict get $devices tt]
+    set rows [search $options $typical [dict get $coefficients tt]]
+    set chosen [choose $rows]
+    print_trade $rows $chosen
+    set design [dict get $chosen design]
+    set cml [cml_corners $options $cml $devices]
+
+    puts ""
+    puts "size: output network"
+    puts [format "size:   total capacitance a side     %8.4f pF (wanted %.4f pF)" \
+        [expr {[dict get $design c_side] * 1e12}] [expr {[dict get $design c_side_wanted] * 1e12}]]
+    puts [format "size:   unit cap_cmim                %8.4f fF (wanted %.4f fF)" \
+        [expr {[dict get $design unit_c] * 1e15}] [expr {[dict get $design unit_wanted] * 1e15}]]
+    puts [format "size:   MIM side                     %8.3f um (exact %.4f um)" [dict get $design side] [dict get $design side_exact]]
+    puts [format "size:   R_opt a side                 %8.3f ohm" [dict get $design ropt]]
+    puts [format "size:   series inductance a side     %8.4f nH" [expr {[dict get $design inductance] * 1e9}]]
+    puts [format "size:   transformer turns to load    %8.4f (2 x R_opt to %g ohm)" [dict get $design turns] [dict get $options load]]
+
+    puts "size: switch, a unit"
+    puts [format "size:   NMOS %.3f um, PMOS %.3f um, L %.2f um, ratio %.2f (equal on-resistance at %.2f)" \
+        [dict get $design wn] [dict get $design wp] $::eldtrim::size::length \
+        [expr {[dict get $design wp] / [dict get $design wn]}] \
+        [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $typical nmos_ron_ohm_um]}]]
+    puts [format "size:   on-resistance NMOS %.1f ohm, PMOS %.1f ohm, unit time constants %.2f ps and %.2f ps" \
+        [expr {[dict get $typical nmos_ron_ohm_um] / [dict get $design wn]}] \
+        [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp]}] \
+        [expr {[dict get $typical nmos_ron_ohm_um] / [dict get $design wn] * [dict get $design unit_c] * 1e12}] \
+        [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp] * [dict get $design unit_c] * 1e12}]]
+    puts "size: switch cells, fan-out [dict get $options fanout], predriver PMOS/NMOS $::eldtrim::size::predriver_ratio (um, fingers)"
+    foreach k $cell_units {
+        set cell [dict get $design cells $k]
+        puts [format "size:   k%-2d switch %6.3f/%-2d %7.3f/%-2d  pre2 %6.3f/%-2d %6.3f/%-2d  pre1 %5.3f %5.3f  nand %5.3f %5.3f" \
+            $k [dict get $cell sw_wn] [dict get $cell sw_nfn] [dict get $cell sw_wp] [dict get $cell sw_nfp] \
+            [dict get $cell pre2_wn] [dict get $cell pre2_nfn] [dict get $cell pre2_wp] [dict get $cell pre2_nfp] \
+            [dict get $cell pre1_wn] [dict get $cell pre1_wp] [dict get $cell nand_wn] [dict get $cell nand_wp]]
+    }
+
+    puts "size: chosen design at each corner (model, phase code 85)"
+    puts [format "size:   %-10s %8s %8s %8s %8s %8s %8s %8s %8s" corner Pout INL127 INL128 DNL128 array LO+bias total eff]
+    puts [format "size:   %-10s %8s %8s %8s %8s %8s %8s %8s %8s" "" dBm LSB LSB LSB mA mA mA %]
+    set at_corners [dict create]
+    dict for {name corner} $corners {
+        set figures [evaluate $options $design [dict get $devices $name] [dict get $coefficients $name]]
+        dict set at_corners $name $figures
+        puts [format "size:   %-10s %8.2f %8.3f %8.3f %8.3f %8.2f %8.2f %8.2f %8.2f" $name \
+            [dict get $figures pout_dbm] [dict get $figures inl_127] [dict get $figures inl_128] \
+            [dict get $figures dnl_128] [dict get $figures array_ma] \
+            [expr {[dict get $figures total_ma] - [dict get $figures array_ma]}] \
+            [dict get $figures total_ma] [dict get $figures eff_pct]]
+    }
+
+    puts "size: CML LO buffer"
+    puts [format "size:   tail %.0f uA (%d x ibias), rppd load %.1f ohm (%.2f um x %.2f um), Nx %d, load pole %.2f GHz" \
+        [expr {[dict get $cml tail] * 1e6}] [dict get $cml mirror] [dict get $cml rload] \
+        [dict get $cml rppd_width] [dict get $cml rppd_length] [dict get $cml nx] [expr {[dict get $cml bandwidth] / 1e9}]]
+    dict for {name bound} [dict get $cml corners] {
+        puts [format "size:   %-10s VBE %.3f V, tail node %.3f V, VCE on %.3f V, VCE off %.3f V, reverse VBE %+.3f V, load %.1f ohm" \
+            $name [dict get $bound vbe] [dict get $bound tail_v] [dict get $bound vce_on] [dict get $bound vce_off] \
+            [dict get $bound reverse_vbe] [dict get $bound rload]]
+    }
+    puts [format "size:   largest VCE %.3f V against BVCEO %.1f V, largest reverse VBE %+.3f V against %.1f V" \
+        [dict get $cml vce_max] $bvceo [dict get $cml reverse_vbe_max] $reverse_vbe_limit]
+    if {![dict get $cml vce_ok] || ![dict get $cml reverse_vbe_ok]} {
+        error "the CML buffer breaks its VCE or reverse VBE bound"
+    }
+
+    set paper [paper]
+    puts "size: figures recomputed from the paper"
+    puts [format "size:   summing loss at 60 degrees    %.3f dB" [dict get $paper summing_loss_db]]
+    puts [format "size:   two-tap notch, N = 8          %.2f MHz" [expr {[dict get $paper notch_n8_hz] / 1e6}]]
+    puts [format "size:   two-tap notch, N = 6          %.2f MHz" [expr {[dict get $paper notch_n6_hz] / 1e6}]]
+
+    # Write the table last, only once every step has passed
+    # Leave an unchanged table alone, so that make rebuilds nothing
+    set path [dict get $options table]
+    set text [table $options $chosen $cml]
+    if {[file exists $path] && [::eldtrim::handcalc::slurp $path] eq $text} {
+        puts "size: $path is up to date"
+        return ""
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "size: wrote $path"
+    return ""
+}
