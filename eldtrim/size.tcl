@@ -483,6 +483,16 @@ proc ::eldtrim::size::print_trade {rows chosen} {
     }
 }
 
+# Parameters of the device deck: the CML pair's tail current and levels
+proc ::eldtrim::size::device_parameters {options} {
+    variable cml_common_mode
+    variable cml_input_swing
+    set cml [cml $options]
+    return [list cml_tail [dict get $cml tail] cml_nx [dict get $cml nx] \
+        cml_base [expr {$cml_common_mode + $cml_input_swing / 4.0}] \
+        cml_collector [expr {[dict get $options vdd] - [dict get $cml tail] * [dict get $cml rload]}]]
+}
+
 # Size the block, print every derived figure and write the table
 proc ::eldtrim::size::main {arguments} {
     variable root
@@ -504,11 +514,8 @@ proc ::eldtrim::size::main {arguments} {
 
     # Kit figures at every corner
     set cml [cml $options]
-    set parameters [list cml_tail [dict get $cml tail] cml_nx [dict get $cml nx] \
-        cml_base [expr {$cml_common_mode + $cml_input_swing / 4.0}] \
-        cml_collector [expr {[dict get $options vdd] - [dict get $cml tail] * [dict get $cml rload]}]]
     puts "size: simulating the device figures at [join [dict keys $corners] {, }]"
-    set devices [::eldtrim::kit::devices $corners [file join [dict get $options run] devices] $parameters]
+    set devices [::eldtrim::kit::devices $corners [file join [dict get $options run] devices] [device_parameters $options]]
     set coefficients [coefficients $corners]
     dict for {name figures} $devices {
         puts "size: $name [join [lmap {key value} $figures {format "%s %.5g" $key $value}] {, }]"
@@ -600,4 +607,30 @@ proc ::eldtrim::size::main {arguments} {
     close $channel
     puts "size: wrote $path"
     return ""
+}
+
+# Rebuild a design from a sizing table, as evaluate takes it
+proc ::eldtrim::size::design_from_table {options path} {
+    variable cell_units
+    package require eldtrim::sizes
+    set table [::eldtrim::sizes::read $path]
+    set micron 1e-6
+    set cells [dict create]
+    foreach k $cell_units {
+        set cell [dict create k $k]
+        foreach name {sw_wn sw_wp pre2_wn pre2_wp pre1_wn pre1_wp nand_wn nand_wp} {
+            dict set cell $name [::eldtrim::sizes::value $table k${k}_$name $micron]
+        }
+        foreach name {sw_nfn sw_nfp pre2_nfn pre2_nfp} {
+            dict set cell $name [expr {int([::eldtrim::sizes::value $table k${k}_$name])}]
+        }
+        dict set cells $k $cell
+    }
+    lassign [split [dict get $options split] +] thermometer binary
+    return [dict create ropt [::eldtrim::sizes::value $table ropt] \
+        inductance [::eldtrim::sizes::value $table l_series] \
+        c_side [::eldtrim::sizes::value $table c_side] \
+        side [::eldtrim::sizes::value $table unit_side $micron] \
+        wn [::eldtrim::sizes::value $table sw_wn $micron] wp [::eldtrim::sizes::value $table sw_wp $micron] \
+        cells $cells line_units [::eldtrim::model::line_units $thermometer $binary]]
 }
