@@ -1,0 +1,5 @@
+kind = "analog"
+[[corner]]
+process = "tt"
+vdd = 1.2
+temp = 27

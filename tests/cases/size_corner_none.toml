@@ -1,0 +1,7 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[spec]]
+name = "pout"
+figure = "rf.pout_dbm"
+min = 5

@@ -1,0 +1,12 @@
+kind = "analog"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "ss"
+vdd = 1.2
+temp = 125

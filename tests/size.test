@@ -1,0 +1,229 @@
+# Sizing equation tests
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root eldtrim]
+package require eldtrim::size
+set cases [file join $root tests cases]
+set work [file join $root build tests size]
+file mkdir $work
+
+# Return 1 when a number lies within a relative tolerance of a hand figure
+proc near {value expected {tolerance 1e-4}} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Return the error a script raises, or a mark that it raised none
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Run the command line and return its exit code, last error line and whether it wrote the table
+proc run_size {args} {
+    global root work
+    set table [file join $work table.spice]
+    file delete $table
+    set command [list [info nameofexecutable] [file join $root eldtrim eldtrim.tcl] size --table $table --run [file join $work run] {*}$args]
+    set code [catch {exec {*}$command 2>@1} output]
+    if {$code} {
+        set code [lindex $::errorCode 2]
+    }
+    set last [lindex [split [string trim [regsub {\nchild process exited abnormally$} $output ""]] \n] end]
+    return [list $code $last [file exists $table]]
+}
+
+set options [eldtrim::size::options {}]
+set typical {area 1.5e-15 perimeter 40e-18}
+set devices {nmos_gate_ff_um 2.0 pmos_gate_ff_um 2.0 nmos_drain_ff_um 1.0 pmos_drain_ff_um 1.0}
+puts "size: equations of eldtrim/size.tcl against hand figures"
+
+# Hand figures at R_opt = 50 ohm, 0.9 GHz, Q = 1, CJ 1.5 fF/um2, CJSW 40 aF/um:
+# C = 1 / (2 pi 0.9e9 50) = 3.5368 pF a side, 6.9349 fF a unit of 510,
+# 1.5 s^2 + 0.16 s = 6.9349 gives s = 2.0975 um, drawn 2.10 um = 6.951 fF,
+# so C = 3.5450 pF, R_opt = 49.884 ohm and L = 1 / (w^2 C) = 8.8214 nH.
+test size-1.1 {the output network and unit capacitor at R_opt 50 ohm} {
+    set network [eldtrim::size::network $options $typical 50]
+    list [near [dict get $network c_side_wanted] 3.5368e-12] [near [dict get $network unit_wanted] 6.9349e-15] \
+        [near [dict get $network side_exact] 2.0975] [dict get $network side] \
+        [near [dict get $network unit_c] 6.951e-15] [near [dict get $network ropt] 49.884] \
+        [near [dict get $network inductance] 8.8214e-9] [near [dict get $network turns] 1.00116]
+} {1 1 1 2.1 1 1 1 1}
+
+test size-1.2 {a larger R_opt gives a smaller unit and a stepped-up load} {
+    set network [eldtrim::size::network $options $typical 75]
+    list [dict get $network side] [near [dict get $network ropt] 75.26 1e-3] [expr {[dict get $network turns] < 1}]
+} {1.7 1 1}
+
+# Switch of 16 units at 0.5/1.5 um: 8/24 um, 64 fF of gate at 2 fF/um, so the
+# second inverter takes 16 fF: 2.667/5.333 um, drawn 2.665/5.335. The first
+# takes 4 fF: 0.665/1.335 um. The NAND2 takes 1 fF at 2 fF/um with its NMOS
+# doubled: 0.25/0.25 um.
+test size-2.1 {the driver chain of a 16-unit cell at a fan-out of 4} {
+    set cell [eldtrim::size::switch_cell 16 0.5 1.5 $devices 4]
+    lmap name {sw_wn sw_nfn sw_wp sw_nfp pre2_wn pre2_wp pre1_wn pre1_wp nand_wn nand_wp} {dict get $cell $name}
+} {8.0 1 24.0 4 2.665 5.335 0.665 1.335 0.25 0.25}
+
+test size-2.2 {a small cell stops at the minimum width} {
+    set cell [eldtrim::size::switch_cell 1 0.2 0.4 $devices 4]
+    lmap name {pre2_wn pre1_wn nand_wn nand_wp} {dict get $cell $name}
+} {0.15 0.15 0.15 0.15}
+
+test size-2.3 {fingers split in powers of two at most 8 um wide} {
+    list [eldtrim::size::fingers 8.0] [eldtrim::size::fingers 8.01] [eldtrim::size::fingers 19.76] [eldtrim::size::fingers 40.0]
+} {{8.0 1} {8.01 2} {19.76 4} {40.0 8}}
+
+# One asserted 16-unit cell of test size-2.1 at 1 fF/um of drain:
+# vdd_pa 32 fF of switch drains; vdd 64 + 8 (switch gate, pre2 drains),
+# 16 + 2 (pre2 gates, pre1 drains) and 4 + 0.75 (pre1 gates, NAND2 drains);
+# the LO takes one NAND2 input, 1 fF.
+test size-2.4 {the charge that one cycle of a cell takes} {
+    set charge [eldtrim::size::cell_charge [eldtrim::size::switch_cell 16 0.5 1.5 $devices 4] $devices]
+    list [near [dict get $charge vdd_pa] 32.0] [near [dict get $charge vdd] 94.75] [near [dict get $charge lo] 1.0]
+} {1 1 1}
+
+# 50 fF at four times 0.9 GHz wants 884.19 ohm. 0.35 V over that is 3.96
+# times the 100 uA bias, so the mirror is 4, the tail 400 uA and the load 875 ohm.
+test size-3.1 {the CML tail, mirror and load} {
+    set cml [eldtrim::size::cml $options]
+    list [near [dict get $cml rload_wanted] 884.19] [dict get $cml mirror] [near [dict get $cml tail] 400e-6] \
+        [near [dict get $cml rload] 875.0]
+} {1 4 1 1}
+
+# At VBE 0.8 V the emitters sit at 1.15 - 0.8 = 0.35 V, the off collector at
+# 1.2 V (VCE 0.85 V), the on collector at 1.2 - 0.4 mA x 875 ohm = 0.85 V
+# (VCE 0.50 V) and the off base at 0.95 V (reverse VBE -0.60 V).
+proc corner_figures {vbe} {
+    return [dict create npn_vbe_v $vbe rppd_ohm_um 256.0 rppd_ends_ohm 70.0]
+}
+test size-3.2 {the npn13G2 voltages of one corner} {
+    set cml [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] [dict create tt [corner_figures 0.8]]]
+    set bound [dict get $cml corners tt]
+    list [near [dict get $cml rppd_length] 3.14 1e-3] [near [dict get $bound tail_v] 0.35] [near [dict get $bound vce_off] 0.85] \
+        [near [dict get $bound vce_on] 0.50 2e-3] [near [dict get $bound reverse_vbe] -0.60] \
+        [dict get $cml vce_ok] [dict get $cml reverse_vbe_ok]
+} {1 1 1 1 1 1 1}
+
+test size-3.3 {VCE just inside and just past BVCEO, worst corner in both orders} {
+    set inside [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] \
+        [dict create tt [corner_figures 0.8] cold [corner_figures 1.349]]]
+    set past [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] \
+        [dict create tt [corner_figures 1.351] cold [corner_figures 0.8]]]
+    list [dict get $inside vce_ok] [near [dict get $inside vce_max] 1.399] \
+        [dict get $past vce_ok] [near [dict get $past vce_max] 1.401]
+} {1 1 0 1}
+
+# Reverse VBE is the emitter above the off base: 1.15 - VBE - 0.95
+test size-3.4 {reverse VBE just inside and just past 0.4 V, worst corner in both orders} {
+    set inside [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] \
+        [dict create tt [corner_figures 0.8] hot [corner_figures -0.199]]]
+    set past [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] \
+        [dict create tt [corner_figures -0.201] hot [corner_figures 0.8]]]
+    list [dict get $inside reverse_vbe_ok] [dict get $past reverse_vbe_ok]
+} {1 0}
+
+test size-4.1 {the summing loss and the two notches of the paper} {
+    set paper [eldtrim::size::paper]
+    list [format %.3f [dict get $paper summing_loss_db]] [format %.2f [expr {[dict get $paper notch_n8_hz] / 1e6}]] \
+        [format %.2f [expr {[dict get $paper notch_n6_hz] / 1e6}]]
+} {-1.249 31.25 41.67}
+
+# Rows that meet the targets, and one that does not
+proc row {efficiency meets} {
+    return [dict create figures [dict create eff_pct $efficiency] meets $meets]
+}
+test size-5.1 {the most efficient design that meets the targets, in both orders} {
+    list [dict get [eldtrim::size::choose [list [row 30 1] [row 32 1] [row 40 0]]] figures eff_pct] \
+        [dict get [eldtrim::size::choose [list [row 40 0] [row 32 1] [row 30 1]]] figures eff_pct]
+} {32 32}
+
+test size-5.2 {no design that meets the targets fails} {
+    failure {eldtrim::size::choose [list [row 40 0] [row 32 0]]}
+} {no searched design meets the targets}
+
+test size-6.1 {the defaults parse} {
+    list [dict get $options vdd] [dict get $options split] [dict get $options ropt]
+} {1.2 4+4 {}}
+
+foreach {number flag value message} {
+    2 --vdd 0 {--vdd must be above zero, not 0}
+    3 --vdd -1.2 {--vdd must be above zero, not -1.2}
+    4 --load 0 {--load must be above zero, not 0}
+    5 --freq -0.9e9 {--freq must be above zero, not -0.9e9}
+    6 --q 0 {--q must be above zero, not 0}
+    7 --vdd high {--vdd must be a number, not 'high'}
+    8 --freq nan {--freq must be a number, not 'nan'}
+    9 --split 5+3 {the array is built for 4 thermometer and 4 binary bits, not 5+3}
+    10 --split 4-4 {--split must be thermometer+binary bits, such as 4+4, not '4-4'}
+    11 --bits 9 {--split 4+4 does not add up to --bits 9}
+    12 --ropt -50 {--ropt must be above zero, not -50}
+    13 --colour red {unknown option '--colour'}
+} {
+    test size-6.$number "bad input $flag $value fails" {
+        failure {eldtrim::size::options [list $flag $value]}
+    } $message
+}
+
+test size-6.14 {an option without its value fails} {
+    failure {eldtrim::size::options {--vdd}}
+} {options come in pairs, such as --vdd 1.2; '--vdd' has no value}
+
+test size-7.1 {bad input stops the command line with an exit code and writes nothing} {
+    set results {}
+    foreach arguments {{--vdd -1} {--load 0} {--q abc} {--split 3+5} {--nonsense 1}} {
+        lassign [run_size {*}$arguments] code last written
+        lappend results [list $code [string match "eldtrim size: *" $last] $written]
+    }
+    set results
+} {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
+test size-7.2 {an R_opt that cannot reach the Pout target stops and writes nothing} {
+    lassign [run_size --ropt 200] code last written
+    list $code $last $written
+} {1 {eldtrim size: no searched design meets the targets} 0}
+
+test size-8.1 {the corners of the specification} {
+    set corners [eldtrim::kit::corners signoff/scpa.limits.toml]
+    list [dict keys $corners] [dict get $corners tt cap] [dict get $corners slow_hot hbt] [dict get $corners fast_cold temp]
+} {{tt slow_hot fast_cold} typ wcs -40}
+
+test size-8.2 {a corner header names the kit's libraries} {
+    set header [eldtrim::kit::header [dict get [eldtrim::kit::corners signoff/scpa.limits.toml] slow_hot]]
+    list [string match "*.lib cornerMOSlv.lib mos_ss\n*" $header] [string match "*.lib cornerCAP.lib cap_wcs\n*" $header] \
+        [string match "*.temp 125\n*" $header]
+} {1 1 1}
+
+foreach {number name message} {
+    3 size_corner_garbled.toml {*size_corner_garbled.toml:4: not a 'key = value' line: process: "tt"}
+    4 size_corner_unknown.toml {*size_corner_unknown.toml: corner tt has an unknown process 'nokit'}
+    5 size_corner_twice.toml {*size_corner_twice.toml: corner tt is given twice}
+    6 size_corner_none.toml {*size_corner_none.toml holds no corner}
+    7 size_corner_absent.toml {*size_corner_absent.toml cannot be read}
+    8 size_corner_nameless.toml {*size_corner_nameless.toml: a corner has no name}
+} {
+    test size-8.$number "a bad limits file fails: $name" {
+        string match $message [failure {eldtrim::kit::corners [file join $cases $name]}]
+    } 1
+}
+
+test size-9.1 {a log without the measured line fails} {
+    failure {eldtrim::kit::figures "nmos_ron_ohm_um = 660.9\n" {nmos_ron_ohm_um pmos_ron_ohm_um}}
+} {no line 'pmos_ron_ohm_um = number' was printed}
+
+test size-9.2 {a deck that ngspice cannot run fails} {
+    set deck [eldtrim::handcalc::slurp [file join $cases size_broken.sp]]
+    string match "ngspice *" [failure {eldtrim::kit::run [file join $work broken] size_broken.sp [list size_broken.sp $deck]}]
+} 1
+
+test size-9.3 {a deck whose measurement fails is not read as zero} {
+    set deck [eldtrim::handcalc::slurp [file join $cases size_no_figure.sp]]
+    string match "ngspice reported in *out of interval" [failure {
+        eldtrim::kit::figures [eldtrim::kit::run [file join $work no_figure] size_no_figure.sp \
+            [list size_no_figure.sp $deck]] {rise_ps}}]
+} 1
+
+cleanupTests
