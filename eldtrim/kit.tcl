@@ -8,7 +8,10 @@ namespace eval ::eldtrim::kit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corner_keys {name process vdd temp res cap hbt}
     variable device_figures {nmos_ron_ohm_um pmos_ron_ohm_um nmos_gate_ff_um pmos_gate_ff_um
-        nmos_drain_ff_um pmos_drain_ff_um npn_vbe_v rppd_ohm_um rppd_ends_ohm}
+        nmos_drain_ff_um pmos_drain_ff_um nmos_edge_ohm_um pmos_edge_ohm_um npn_vbe_v rppd_ohm_um rppd_ends_ohm}
+
+    # Finger widths in um at which the switch on-resistance is taken
+    variable finger_widths {0.15 0.3 0.6 1.2 2.4 4.8 8.0}
 }
 
 # Read one TOML value of the kinds a limits file uses
@@ -238,6 +241,59 @@ proc ::eldtrim::kit::devices {corners folder {parameters {}}} {
         dict set result $name $values
     }
     return $result
+}
+
+# Simulate the on-resistance of one finger at each finger width and corner
+# Returns, for each corner, a list of {width nmos_ohm_um pmos_ohm_um}.
+proc ::eldtrim::kit::finger_resistance {corners folder} {
+    variable root
+    variable finger_widths
+    set deck [::eldtrim::handcalc::slurp [file join $root benches eldtrim widths.sp]]
+    set jobs {}
+    set keys {}
+    dict for {name corner} $corners {
+        foreach width $finger_widths {
+            set text "[header $corner].param finger = ${width}u\n"
+            lappend jobs [list [file join $folder $name w$width] widths.sp [list widths.sp $deck header.spice $text]]
+            lappend keys [list $name $width]
+        }
+    }
+    set result [dict create]
+    foreach key $keys log [run_all $jobs] {
+        lassign $key name width
+        set values [figures $log {nmos_ron_ohm_um pmos_ron_ohm_um}]
+        dict for {figure value} $values {
+            if {$value <= 0} {
+                error "corner $name, finger $width um: $figure came out at $value"
+            }
+        }
+        dict lappend result $name [list $width [dict get $values nmos_ron_ohm_um] [dict get $values pmos_ron_ohm_um]]
+    }
+    return $result
+}
+
+# Interpolate ohm um at a finger width, linear in 1 / width
+proc ::eldtrim::kit::ohm_um {table kind width} {
+    set column [dict get {nmos 1 pmos 2} $kind]
+    set points [lsort -real -index 0 $table]
+    if {[llength $points] < 2} {
+        error "the finger table needs at least two widths"
+    }
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {$width < $first - 1e-9 || $width > $last + 1e-9} {
+        error "finger width $width um lies outside the simulated $first to $last um"
+    }
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        set high [lindex $points $index]
+        if {$width <= [lindex $high 0] + 1e-9} {
+            set low [lindex $points [expr {$index - 1}]]
+            set x0 [expr {1.0 / [lindex $low 0]}]
+            set x1 [expr {1.0 / [lindex $high 0]}]
+            set fraction [expr {(1.0 / $width - $x0) / ($x1 - $x0)}]
+            return [expr {[lindex $low $column] + $fraction * ([lindex $high $column] - [lindex $low $column])}]
+        }
+    }
 }
 
 package provide eldtrim::kit 0.1

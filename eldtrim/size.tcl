@@ -30,12 +30,11 @@ namespace eval ::eldtrim::size {
     variable nominal_phase 85
 
     # Search grid: R_opt a side, NMOS time constant over the LO period, PMOS/NMOS ratio
-    # A unit time constant above 1 % of the period gives bottom-plate edges over
-    # about 2.2 % of the period, where the fundamental starts to lose more than
-    # 0.1 % to the edge and the model's ideal edges stop holding.
-    variable tau_limit 0.01
+    # A bottom-plate edge (10 to 90 %) above 4 % of the period takes more than
+    # 0.4 % of the fundamental, which is most of the model's ideal-edge error.
+    variable edge_limit 4.0
     variable ropt_grid {50 60 75 90}
-    variable tau_grid {0.0025 0.005 0.0075 0.01 0.015 0.02}
+    variable tau_grid {0.0025 0.00375 0.005 0.00625 0.0075 0.01 0.015 0.02}
     variable ratio_grid {2 equal 4 6 8}
 
     # CML buffer choices
@@ -161,10 +160,42 @@ proc ::eldtrim::size::fingers {width} {
     return [list [expr {$count * $finger}] $count]
 }
 
+# On-resistance of a switch device of a total width in fingers, ohm
+# Uses the finger table of the corner where there is one, so that narrow
+# fingers get the kit's width effect, and ohm um at 2 um fingers otherwise.
+proc ::eldtrim::size::device_resistance {devices kind width count} {
+    if {[dict exists $devices fingers]} {
+        set ohm_um [::eldtrim::kit::ohm_um [dict get $devices fingers] $kind [expr {double($width) / $count}]]
+    } else {
+        set ohm_um [dict get $devices ${kind}_ron_ohm_um]
+    }
+    return [expr {$ohm_um / $width}]
+}
+
+# Pull-up and pull-down resistance of a switch cell, ohm
+proc ::eldtrim::size::cell_resistance {cell devices} {
+    return [list [device_resistance $devices pmos [dict get $cell sw_wp] [dict get $cell sw_nfp]] \
+        [device_resistance $devices nmos [dict get $cell sw_wn] [dict get $cell sw_nfn]]]
+}
+
+# Bottom-plate rise and fall of a cell into its own units, s
+# The 10 to 90 % edge of a device at full gate drive is the integral of dV / I
+# over the swing times the load, scaled from 2 um fingers by the on-resistance.
+proc ::eldtrim::size::cell_edges {cell devices unit_c} {
+    set load [expr {[dict get $cell k] * $unit_c + 1e-15 * ([dict get $cell sw_wn] * [dict get $devices nmos_drain_ff_um]
+        + [dict get $cell sw_wp] * [dict get $devices pmos_drain_ff_um])}]
+    lassign [cell_resistance $cell $devices] rp rn
+    set rise [expr {[dict get $devices pmos_edge_ohm_um] / [dict get $devices pmos_ron_ohm_um] * $rp * $load}]
+    set fall [expr {[dict get $devices nmos_edge_ohm_um] / [dict get $devices nmos_ron_ohm_um] * $rn * $load}]
+    return [list $rise $fall]
+}
+
 # Size the chain of one switch cell of k units from the unit widths
 # Each stage drives the next at the stated fan-out in gate charge. The NAND2
-# has its series NMOS at twice the width of an inverter's.
-proc ::eldtrim::size::switch_cell {k wn wp devices fanout} {
+# has its series NMOS at twice the width of an inverter's. With balance set,
+# the PMOS is widened or narrowed until its on-resistance equals the NMOS's
+# at the cell's own finger widths.
+proc ::eldtrim::size::switch_cell {k wn wp devices fanout {balance 0}} {
     variable predriver_ratio
     set gate_n [dict get $devices nmos_gate_ff_um]
     set gate_p [dict get $devices pmos_gate_ff_um]
@@ -172,6 +203,13 @@ proc ::eldtrim::size::switch_cell {k wn wp devices fanout} {
 
     lassign [fingers [expr {$k * $wn}]] sw_wn sw_nfn
     lassign [fingers [expr {$k * $wp}]] sw_wp sw_nfp
+    if {$balance} {
+        set rn [device_resistance $devices nmos $sw_wn $sw_nfn]
+        for {set step 0} {$step < 4} {incr step} {
+            set rp [device_resistance $devices pmos $sw_wp $sw_nfp]
+            lassign [fingers [expr {$sw_wp * $rp / $rn}]] sw_wp sw_nfp
+        }
+    }
     set load [expr {$sw_wn * $gate_n + $sw_wp * $gate_p}]
 
     set base [expr {$load / $fanout / ($gate_n + $beta * $gate_p)}]
@@ -213,14 +251,15 @@ proc ::eldtrim::size::cell_charge {cell devices} {
     return [dict create vdd_pa $switch vdd [expr {$node_g + $node_p1 + $node_nb}] lo $lo]
 }
 
-# Build the model of one design at one corner
+# Build the model of one design at one corner, a cell a data line
 proc ::eldtrim::size::model_of {options design devices coefficients} {
-    set side [dict get $design side]
-    set unit_c [::eldtrim::handcalc::cmim $side $coefficients 1]
-    set unit_rn [expr {[dict get $devices nmos_ron_ohm_um] / [dict get $design wn]}]
-    set unit_rp [expr {[dict get $devices pmos_ron_ohm_um] / [dict get $design wp]}]
+    set unit_c [::eldtrim::handcalc::cmim [dict get $design side] $coefficients 1]
     lassign [split [dict get $options split] +] thermometer binary
-    set cells [::eldtrim::model::array $thermometer $binary $unit_c $unit_rp $unit_rn]
+    set cells {}
+    foreach line [::eldtrim::model::lines $thermometer $binary] k [::eldtrim::model::line_units $thermometer $binary] {
+        lassign [cell_resistance [dict get $design cells $k] $devices] rp rn
+        lappend cells [list $line [expr {$k * $unit_c}] $rp $rn]
+    }
     return [::eldtrim::model::create [dict create vdd [dict get $options vdd] freq [dict get $options freq] \
         ropt [dict get $design ropt] inductance [dict get $design inductance] load [dict get $options load] \
         thermometer_bits $thermometer binary_bits $binary ap $cells an $cells bp $cells bn $cells]]
@@ -265,18 +304,29 @@ proc ::eldtrim::size::evaluate {options design devices coefficients} {
     set driver_ma [expr {$driver_ff * $scale}]
     set lo_ma [expr {$lo_ff * $scale}]
     set total_ma [expr {$pa_ma + $driver_ma + $lo_ma + $lo_path_ma + $bias_ma}]
-    return [dict create pout_dbm [expr {10.0 * log10($pout / 1e-3)}] h1_v $top \
+
+    # Slowest bottom-plate edge of any cell
+    set unit_c [::eldtrim::handcalc::cmim [dict get $design side] $coefficients 1]
+    set rise 0.0
+    set fall 0.0
+    foreach k $cell_units {
+        lassign [cell_edges [dict get $design cells $k] $devices $unit_c] cell_rise cell_fall
+        set rise [expr {max($rise, $cell_rise)}]
+        set fall [expr {max($fall, $cell_fall)}]
+    }
+    return [dict create rise_ps [expr {$rise * 1e12}] fall_ps [expr {$fall * 1e12}] \
+        edge_pct [expr {100.0 * max($rise, $fall) * $freq}] pout_dbm [expr {10.0 * log10($pout / 1e-3)}] h1_v $top \
         inl_127 $inl_low inl_128 $inl_high dnl_128 $dnl \
         pa_ma $pa_ma driver_ma $driver_ma lo_ma $lo_ma array_ma [expr {$pa_ma + $driver_ma}] \
         total_ma $total_ma eff_pct [expr {100.0 * $pout / ($vdd * $total_ma * 1e-3)}]]
 }
 
 # Put together one design point from R_opt, NMOS width and ratio
-proc ::eldtrim::size::design {options network wn wp devices} {
+proc ::eldtrim::size::design {options network wn wp devices {balance 0}} {
     variable cell_units
     set cells [dict create]
     foreach k $cell_units {
-        dict set cells $k [switch_cell $k $wn $wp $devices [dict get $options fanout]]
+        dict set cells $k [switch_cell $k $wn $wp $devices [dict get $options fanout] $balance]
     }
     lassign [split [dict get $options split] +] thermometer binary
     set design [dict merge $network [dict create wn $wn wp $wp cells $cells \
@@ -289,7 +339,7 @@ proc ::eldtrim::size::search {options devices coefficients} {
     variable ropt_grid
     variable tau_grid
     variable ratio_grid
-    variable tau_limit
+    variable edge_limit
     set period [expr {1.0 / [dict get $options freq]}]
     set equal [expr {[dict get $devices pmos_ron_ohm_um] / [dict get $devices nmos_ron_ohm_um]}]
     set ropts $ropt_grid
@@ -303,18 +353,19 @@ proc ::eldtrim::size::search {options devices coefficients} {
         foreach fraction $tau_grid {
             set wn [snap_width [expr {[dict get $devices nmos_ron_ohm_um] * [dict get $network unit_c] * 1e6 / ($fraction * $period) * 1e-6}]]
             foreach ratio $ratio_grid {
-                if {$ratio eq "equal"} {
+                set balance [expr {$ratio eq "equal"}]
+                if {$balance} {
                     set ratio $equal
                 }
                 set wp [snap_width [expr {$ratio * $wn}]]
-                set design [design $options $network $wn $wp $devices]
+                set design [design $options $network $wn $wp $devices $balance]
                 set figures [evaluate $options $design $devices $coefficients]
-                set meets [expr {$fraction <= $tau_limit
+                set meets [expr {[dict get $figures edge_pct] <= $edge_limit
                     && [dict get $figures pout_dbm] >= [dict get $options pout]
                     && abs([dict get $figures inl_127]) <= [dict get $options inl]
                     && [dict get $figures total_ma] <= [dict get $options current]}]
                 lappend rows [dict create ropt [dict get $network ropt] side [dict get $network side] \
-                    tau_fraction $fraction wn $wn wp $wp ratio [expr {$wp / $wn}] \
+                    tau_fraction $fraction wn $wn wp $wp ratio [expr {$wp / $wn}] balanced $balance \
                     figures $figures meets $meets design $design]
             }
         }
@@ -323,10 +374,12 @@ proc ::eldtrim::size::search {options devices coefficients} {
 }
 
 # Pick the design of highest efficiency among those that meet every target
+# Only designs with the ratio for equal on-resistance are taken. The other
+# ratios show the bow that the trade would buy.
 proc ::eldtrim::size::choose {rows} {
     set best {}
     foreach row $rows {
-        if {![dict get $row meets]} {
+        if {![dict get $row meets] || ![dict get $row balanced]} {
             continue
         }
         if {$best eq "" || [dict get $row figures eff_pct] > [dict get $best figures eff_pct]} {
@@ -334,7 +387,7 @@ proc ::eldtrim::size::choose {rows} {
         }
     }
     if {$best eq ""} {
-        error "no searched design meets the targets"
+        error "no searched design with equal on-resistance meets the targets"
     }
     return $best
 }
@@ -468,16 +521,16 @@ proc ::eldtrim::size::coefficients {corners} {
 # Print the searched trade, one design a line
 proc ::eldtrim::size::print_trade {rows chosen} {
     puts "size: trade at tt, phase code 85, full code for Pout and current"
-    puts [format "size: %8s %6s %7s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
-        R_opt side tau/T wn wp ratio Pout INL127 array total eff meets]
-    puts [format "size: %8s %6s %7s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
-        ohm um % um um "" dBm LSB mA mA % ""]
+    puts [format "size: %8s %6s %7s %6s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
+        R_opt side tau/T wn wp ratio edge Pout INL127 array total eff meets]
+    puts [format "size: %8s %6s %7s %6s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
+        ohm um % um um "" %T dBm LSB mA mA % ""]
     foreach row $rows {
         set figures [dict get $row figures]
         set mark [expr {$row eq $chosen ? "<-" : ""}]
-        puts [format "size: %8.2f %6.2f %7.2f %6.3f %6.3f %6.2f %8.2f %8.3f %8.2f %8.2f %8.2f %5s %s" \
+        puts [format "size: %8.2f %6.2f %7.3f %6.3f %6.3f %6.2f %6.2f %8.2f %8.3f %8.2f %8.2f %8.2f %5s %s" \
             [dict get $row ropt] [dict get $row side] [expr {100.0 * [dict get $row tau_fraction]}] \
-            [dict get $row wn] [dict get $row wp] [dict get $row ratio] [dict get $figures pout_dbm] \
+            [dict get $row wn] [dict get $row wp] [dict get $row ratio] [dict get $figures edge_pct] [dict get $figures pout_dbm] \
             [dict get $figures inl_127] [dict get $figures array_ma] [dict get $figures total_ma] \
             [dict get $figures eff_pct] [expr {[dict get $row meets] ? "yes" : "no"}] $mark]
     }
@@ -516,9 +569,13 @@ proc ::eldtrim::size::main {arguments} {
     set cml [cml $options]
     puts "size: simulating the device figures at [join [dict keys $corners] {, }]"
     set devices [::eldtrim::kit::devices $corners [file join [dict get $options run] devices] [device_parameters $options]]
+    dict for {name table} [::eldtrim::kit::finger_resistance $corners [file join [dict get $options run] fingers]] {
+        dict set devices $name fingers $table
+    }
     set coefficients [coefficients $corners]
     dict for {name figures} $devices {
-        puts "size: $name [join [lmap {key value} $figures {format "%s %.5g" $key $value}] {, }]"
+        puts "size: $name [join [lmap {key value} [dict remove $figures fingers] {format "%s %.5g" $key $value}] {, }]"
+        puts "size: $name finger um, NMOS and PMOS ohm um: [join [lmap point [dict get $figures fingers] {format {%g %.0f %.0f} {*}$point}] {; }]"
     }
 
     # Search at tt and check the chosen design at every corner
@@ -550,13 +607,16 @@ proc ::eldtrim::size::main {arguments} {
         [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp]}] \
         [expr {[dict get $typical nmos_ron_ohm_um] / [dict get $design wn] * [dict get $design unit_c] * 1e12}] \
         [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp] * [dict get $design unit_c] * 1e12}]]
-    puts "size: switch cells, fan-out [dict get $options fanout], predriver PMOS/NMOS $::eldtrim::size::predriver_ratio (um, fingers)"
+    puts "size: switch cells, fan-out [dict get $options fanout], predriver PMOS/NMOS $::eldtrim::size::predriver_ratio (um, fingers; ohm and ps at tt)"
     foreach k $cell_units {
         set cell [dict get $design cells $k]
-        puts [format "size:   k%-2d switch %6.3f/%-2d %7.3f/%-2d  pre2 %6.3f/%-2d %6.3f/%-2d  pre1 %5.3f %5.3f  nand %5.3f %5.3f" \
+        lassign [cell_resistance $cell $typical] rp rn
+        lassign [cell_edges $cell $typical [dict get $design unit_c]] rise fall
+        puts [format "size:   k%-2d switch %6.3f/%-2d %7.3f/%-2d  pre2 %6.3f/%-2d %6.3f/%-2d  pre1 %5.3f %5.3f  nand %5.3f %5.3f  up %7.1f down %7.1f  rise %5.1f fall %5.1f" \
             $k [dict get $cell sw_wn] [dict get $cell sw_nfn] [dict get $cell sw_wp] [dict get $cell sw_nfp] \
             [dict get $cell pre2_wn] [dict get $cell pre2_nfn] [dict get $cell pre2_wp] [dict get $cell pre2_nfp] \
-            [dict get $cell pre1_wn] [dict get $cell pre1_wp] [dict get $cell nand_wn] [dict get $cell nand_wp]]
+            [dict get $cell pre1_wn] [dict get $cell pre1_wp] [dict get $cell nand_wn] [dict get $cell nand_wp] \
+            $rp $rn [expr {$rise * 1e12}] [expr {$fall * 1e12}]]
     }
 
     puts "size: chosen design at each corner (model, phase code 85)"

@@ -91,14 +91,35 @@ let nmos_gate = abs(gate_charge_n) / $supply / $width * 1e15
 let pmos_gate = abs(gate_charge_p) / $supply / $width * 1e15
 let nmos_drain = abs(drain_charge_n) / $supply / $width * 1e15
 let pmos_drain = abs(drain_charge_p) / $supply / $width * 1e15
+set nmos_gate = "$&nmos_gate"
+set pmos_gate = "$&pmos_gate"
+set nmos_drain = "$&nmos_drain"
+set pmos_drain = "$&pmos_drain"
+
+* Edge of each device at full gate drive into a capacitor: the integral of
+* dV / I over 10 to 90 % of the swing, which times C / W gives the edge time
+let low = 0.1 * $supply
+let high = 0.9 * $supply
+set low = "$&low"
+set high = "$&high"
+dc vdrain_n $low $high 0.005
+let area_n = integ(1 / abs(i(vdrain_n)))
+let nmos_edge = area_n[length(area_n) - 1] * $width
+set nmos_edge = "$&nmos_edge"
+dc vdrain_p $low $high 0.005
+let area_p = integ(1 / abs(i(vdrain_p)))
+let pmos_edge = area_p[length(area_p) - 1] * $width
+set pmos_edge = "$&pmos_edge"
 
 * Print the figures
 echo "nmos_ron_ohm_um = $nmos_ron"
 echo "pmos_ron_ohm_um = $pmos_ron"
-echo "nmos_gate_ff_um = $&nmos_gate"
-echo "pmos_gate_ff_um = $&pmos_gate"
-echo "nmos_drain_ff_um = $&nmos_drain"
-echo "pmos_drain_ff_um = $&pmos_drain"
+echo "nmos_gate_ff_um = $nmos_gate"
+echo "pmos_gate_ff_um = $pmos_gate"
+echo "nmos_drain_ff_um = $nmos_drain"
+echo "pmos_drain_ff_um = $pmos_drain"
+echo "nmos_edge_ohm_um = $nmos_edge"
+echo "pmos_edge_ohm_um = $pmos_edge"
 echo "npn_vbe_v = $vbe"
 echo "rppd_ohm_um = $rppd_ohm_um"
 echo "rppd_ends_ohm = $rppd_ends_ohm"

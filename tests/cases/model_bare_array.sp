@@ -1,0 +1,156 @@
+Transistor-level bare SCPA array
+.include header.spice
+.include scpa_switch.spice
+.include model_bare.spice
+
+* Switch chain and units of a cell of k units
+.subckt cell_k1 lo d top vdd vdd_pa vss
+xchain lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k1_nand_wn} nand_wp={k1_nand_wp} pre1_wn={k1_pre1_wn} pre1_wp={k1_pre1_wp}
++ pre2_wn={k1_pre2_wn} pre2_nfn={k1_pre2_nfn} pre2_wp={k1_pre2_wp} pre2_nfp={k1_pre2_nfp}
++ sw_wn={k1_sw_wn} sw_nfn={k1_sw_nfn} sw_wp={k1_sw_wp} sw_nfp={k1_sw_nfp} l={sw_l}
+xunits top bp cap_cmim w={unit_side} l={unit_side} m=1
+.ends cell_k1
+
+.subckt cell_k2 lo d top vdd vdd_pa vss
+xchain lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k2_nand_wn} nand_wp={k2_nand_wp} pre1_wn={k2_pre1_wn} pre1_wp={k2_pre1_wp}
++ pre2_wn={k2_pre2_wn} pre2_nfn={k2_pre2_nfn} pre2_wp={k2_pre2_wp} pre2_nfp={k2_pre2_nfp}
++ sw_wn={k2_sw_wn} sw_nfn={k2_sw_nfn} sw_wp={k2_sw_wp} sw_nfp={k2_sw_nfp} l={sw_l}
+xunits top bp cap_cmim w={unit_side} l={unit_side} m=2
+.ends cell_k2
+
+.subckt cell_k4 lo d top vdd vdd_pa vss
+xchain lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k4_nand_wn} nand_wp={k4_nand_wp} pre1_wn={k4_pre1_wn} pre1_wp={k4_pre1_wp}
++ pre2_wn={k4_pre2_wn} pre2_nfn={k4_pre2_nfn} pre2_wp={k4_pre2_wp} pre2_nfp={k4_pre2_nfp}
++ sw_wn={k4_sw_wn} sw_nfn={k4_sw_nfn} sw_wp={k4_sw_wp} sw_nfp={k4_sw_nfp} l={sw_l}
+xunits top bp cap_cmim w={unit_side} l={unit_side} m=4
+.ends cell_k4
+
+.subckt cell_k8 lo d top vdd vdd_pa vss
+xchain lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k8_nand_wn} nand_wp={k8_nand_wp} pre1_wn={k8_pre1_wn} pre1_wp={k8_pre1_wp}
++ pre2_wn={k8_pre2_wn} pre2_nfn={k8_pre2_nfn} pre2_wp={k8_pre2_wp} pre2_nfp={k8_pre2_nfp}
++ sw_wn={k8_sw_wn} sw_nfn={k8_sw_nfn} sw_wp={k8_sw_wp} sw_nfp={k8_sw_nfp} l={sw_l}
+xunits top bp cap_cmim w={unit_side} l={unit_side} m=8
+.ends cell_k8
+
+.subckt cell_k16 lo d top vdd vdd_pa vss
+xchain lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k16_nand_wn} nand_wp={k16_nand_wp} pre1_wn={k16_pre1_wn} pre1_wp={k16_pre1_wp}
++ pre2_wn={k16_pre2_wn} pre2_nfn={k16_pre2_nfn} pre2_wp={k16_pre2_wp} pre2_nfp={k16_pre2_nfp}
++ sw_wn={k16_sw_wn} sw_nfn={k16_sw_nfn} sw_wp={k16_sw_wp} sw_nfp={k16_sw_nfp} l={sw_l}
+xunits top bp cap_cmim w={unit_side} l={unit_side} m=16
+.ends cell_k16
+
+* Array of binary cells bin0 to bin3 and thermometer cells th0 to th14
+.subckt array lo top vdd vdd_pa vss bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8
++ th9 th10 th11 th12 th13 th14
+xbin0 lo bin0 top vdd vdd_pa vss cell_k1
+xbin1 lo bin1 top vdd vdd_pa vss cell_k2
+xbin2 lo bin2 top vdd vdd_pa vss cell_k4
+xbin3 lo bin3 top vdd vdd_pa vss cell_k8
+xth0 lo th0 top vdd vdd_pa vss cell_k16
+xth1 lo th1 top vdd vdd_pa vss cell_k16
+xth2 lo th2 top vdd vdd_pa vss cell_k16
+xth3 lo th3 top vdd vdd_pa vss cell_k16
+xth4 lo th4 top vdd vdd_pa vss cell_k16
+xth5 lo th5 top vdd vdd_pa vss cell_k16
+xth6 lo th6 top vdd vdd_pa vss cell_k16
+xth7 lo th7 top vdd vdd_pa vss cell_k16
+xth8 lo th8 top vdd vdd_pa vss cell_k16
+xth9 lo th9 top vdd vdd_pa vss cell_k16
+xth10 lo th10 top vdd vdd_pa vss cell_k16
+xth11 lo th11 top vdd vdd_pa vss cell_k16
+xth12 lo th12 top vdd vdd_pa vss cell_k16
+xth13 lo th13 top vdd vdd_pa vss cell_k16
+xth14 lo th14 top vdd vdd_pa vss cell_k16
+.ends array
+
+* Supplies, ideal
+vdd_source vdd 0 {vdd}
+vpa_source vdd_pa 0 {vdd}
+
+* Data lines, static from the code
+vbin0 bin0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vbin1 bin1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vbin2 bin2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vbin3 bin3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vth0 th0 0 {floor(code / 16) > 0 ? vdd : 0}
+vth1 th1 0 {floor(code / 16) > 1 ? vdd : 0}
+vth2 th2 0 {floor(code / 16) > 2 ? vdd : 0}
+vth3 th3 0 {floor(code / 16) > 3 ? vdd : 0}
+vth4 th4 0 {floor(code / 16) > 4 ? vdd : 0}
+vth5 th5 0 {floor(code / 16) > 5 ? vdd : 0}
+vth6 th6 0 {floor(code / 16) > 6 ? vdd : 0}
+vth7 th7 0 {floor(code / 16) > 7 ? vdd : 0}
+vth8 th8 0 {floor(code / 16) > 8 ? vdd : 0}
+vth9 th9 0 {floor(code / 16) > 9 ? vdd : 0}
+vth10 th10 0 {floor(code / 16) > 10 ? vdd : 0}
+vth11 th11 0 {floor(code / 16) > 11 ? vdd : 0}
+vth12 th12 0 {floor(code / 16) > 12 ? vdd : 0}
+vth13 th13 0 {floor(code / 16) > 13 ? vdd : 0}
+vth14 th14 0 {floor(code / 16) > 14 ? vdd : 0}
+
+* LO sines of phases A and B and their complements, at their steady phase from t = 0
+.param lag = {360 * phase / 512}
+vla la 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 0)
+vlan lan 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 180)
+vlb lb 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 {-lag})
+vlbn lbn 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 {180 - lag})
+
+* Phases A and B on both sides, top plates tied a side
+xap la top_p vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+xan lan top_n vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+xbp lb top_p vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+xbn lbn top_n vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+
+* Series inductors, and the transformer as 2 x R_opt across the inductor ends
+lp top_p out_p {l_series}
+ln top_n out_n {l_series}
+rload out_p out_n {2 * ropt}
+
+* Hold the floating top plates at DC
+rtop_p top_p 0 1g
+rtop_n top_n 0 1g
+
+* Carry the frequency and load into the control section
+vfreq freq_value 0 {freq}
+vload load_value 0 {load}
+
+.control
+set num_threads=1
+let cycles = 6
+let freq = @vfreq[dc]
+let period = 1 / freq
+let omega = 2 * pi * freq
+let turns = sqrt(@vload[dc] / @rload[resistance])
+let start = (cycles - 1) * period
+let stop = cycles * period
+
+* Hold the step to 5 ps and resample at 1 ps over the last cycle
+* A 1 ps step moves the full-code fundamental by under 0.02 %, at about three times the run time.
+save out_p out_n vpa_source#branch vdd_source#branch
+tran 1p $&stop $&start 5p
+linearize out_p out_n vpa_source#branch vdd_source#branch
+
+* Fundamental of the load voltage and mean supply currents over the last cycle
+let load = (v(out_p) - v(out_n)) * turns
+let points = length(load)
+let step = period / (points - 1)
+let in_phase = load * cos(omega * time)
+let quadrature = load * sin(omega * time)
+let pa = -vpa_source#branch
+let core = -vdd_source#branch
+let h1_re = 2 / period * step * (mean(in_phase) * points - 0.5 * (in_phase[0] + in_phase[points - 1]))
+let h1_im = -2 / period * step * (mean(quadrature) * points - 0.5 * (quadrature[0] + quadrature[points - 1]))
+let idd_pa = step / period * (mean(pa) * points - 0.5 * (pa[0] + pa[points - 1]))
+let idd = step / period * (mean(core) * points - 0.5 * (core[0] + core[points - 1]))
+echo "h1_re = $&h1_re"
+echo "h1_im = $&h1_im"
+echo "idd_pa = $&idd_pa"
+echo "idd = $&idd"
+rusage time
+.endc
+.end
