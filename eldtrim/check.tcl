@@ -12,11 +12,14 @@ namespace eval ::eldtrim::check {
     # The MIM model is linear in area and perimeter at tt, and one 0.01 um side step moves it 0.9 %
     variable unit_tolerance 0.005
 
-    # The kit's width effects move ohm um by up to 12 % between the 2 um device fingers and these
-    variable ron_tolerance 0.15
+    # The finger table takes each device alone at its own finger width, and
+    # interpolating it between the simulated widths errs by a percent or two
+    variable ron_tolerance 0.03
 
-    # An RC edge takes exactly 2.2 RC, and the band allows for the predriver's edge and switch saturation
-    variable rise_tolerance 0.25
+    # The derived edges combine each stage's step edge with half its input
+    # edge in quadrature, an estimate for ramp-driven stages. A factor of 2
+    # and a swap of rise and fall (43 against 66 ps at k1) both fall outside.
+    variable rise_tolerance 0.20
 
     # An unloaded CMOS output sits within leakage of its rail
     variable level_fraction 0.01
@@ -81,15 +84,15 @@ proc ::eldtrim::check::hand {design devices coefficients cells} {
         set cell [dict get $design cells $k]
         set wp [::eldtrim::handcalc::positive [dict get $cell sw_wp] "k${k}_sw_wp"]
         set wn [::eldtrim::handcalc::positive [dict get $cell sw_wn] "k${k}_sw_wn"]
-        dict set figures k${k}_ron_up_ohm [expr {[dict get $devices pmos_ron_ohm_um] / $wp}]
-        dict set figures k${k}_ron_down_ohm [expr {[dict get $devices nmos_ron_ohm_um] / $wn}]
+        lassign [::eldtrim::size::cell_resistance $cell $devices] up down
+        dict set figures k${k}_ron_up_ohm $up
+        dict set figures k${k}_ron_down_ohm $down
     }
 
-    # Charge the unit and both switch drains through the k1 pull-up
-    set cell [dict get $design cells 1]
-    set drain [expr {[dict get $cell sw_wn] * [dict get $devices nmos_drain_ff_um]
-        + [dict get $cell sw_wp] * [dict get $devices pmos_drain_ff_um]}]
-    dict set figures k1_rise_ps [expr {2.2 * [dict get $figures k1_ron_up_ohm] * ($unit + $drain) * 1e-3}]
+    # Charge the unit and both switch drains through the k1 switch at full gate drive
+    lassign [::eldtrim::size::cell_edges [dict get $design cells 1] $devices [expr {$unit * 1e-15}]] rise fall
+    dict set figures k1_rise_ps [expr {$rise * 1e12}]
+    dict set figures k1_fall_ps [expr {$fall * 1e12}]
     return $figures
 }
 
@@ -130,7 +133,7 @@ proc ::eldtrim::check::jobs {folder header table cells figures} {
 
 # Read the simulated figures out of the logs of every run
 proc ::eldtrim::check::measured {logs cells} {
-    set runs [list unit {} {unit_c_ff} rise k1_ {rise_ps gate_fall_ps}]
+    set runs [list unit {} {unit_c_ff} rise k1_ {rise_ps fall_ps gate_fall_ps}]
     foreach k $cells {
         lappend runs k$k k${k}_ {ron_up_ohm ron_down_ohm bp_up_v bp_down_v}
     }
@@ -157,11 +160,14 @@ proc ::eldtrim::check::judge {hand simulated supply cells} {
     variable level_fraction
     set rows {}
     dict for {name value} $hand {
-        switch -glob -- $name {
-            unit_* {set tolerance $unit_tolerance}
-            *_ron_* {set tolerance $ron_tolerance}
-            *_rise_* {set tolerance $rise_tolerance}
-            default {error "no tolerance is set for $name"}
+        if {[regexp {^unit_c_ff$} $name]} {
+            set tolerance $unit_tolerance
+        } elseif {[regexp {^k[0-9]+_ron_(up|down)_ohm$} $name]} {
+            set tolerance $ron_tolerance
+        } elseif {[regexp {^k[0-9]+_(rise|fall)_ps$} $name]} {
+            set tolerance $rise_tolerance
+        } else {
+            error "no tolerance is set for $name"
         }
         if {![dict exists $simulated $name]} {
             error "the simulation gave no $name"
@@ -231,6 +237,7 @@ proc ::eldtrim::check::main {arguments} {
     set folder [dict get $options run]
     set parameters [::eldtrim::size::device_parameters [::eldtrim::size::options [list --vdd $supply]]]
     set devices [dict get [::eldtrim::kit::devices $typical [file join $folder devices] $parameters] tt]
+    dict set devices fingers [dict get [::eldtrim::kit::finger_resistance $typical [file join $folder fingers]] tt]
     set coefficients [dict get [::eldtrim::size::coefficients $typical] tt]
     puts [format "check-sizes: ohm um NMOS %.1f, PMOS %.1f; drain fF/um NMOS %.3f, PMOS %.3f" \
         [dict get $devices nmos_ron_ohm_um] [dict get $devices pmos_ron_ohm_um] \

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path $here
 package require eldtrim::size
 package require eldtrim::check
+package require eldtrim::study
 
 # Print the usage and leave
 proc usage {{status 2}} {
@@ -12,6 +13,7 @@ proc usage {{status 2}} {
     puts stderr "           \[--bits 8] \[--split 4+4] \[--pout DBM] \[--inl LSB] \[--current MA] \[--fanout F]"
     puts stderr "           \[--table FILE] \[--spec FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl check-sizes \[--table FILE] \[--spec FILE] \[--run FOLDER]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl study-ratio \[--ratios LIST] \[--table FILE] \[--output FILE] \[--run FOLDER]"
     exit $status
 }
 
@@ -25,6 +27,9 @@ proc main {arguments} {
         }
         check-sizes {
             set code [catch {eldtrim::check::main $rest} message]
+        }
+        study-ratio {
+            set code [catch {eldtrim::study::main $rest} message]
         }
         help - -h - --help {
             usage 0

@@ -184,21 +184,28 @@ proc ::eldtrim::kit::run {folder deck files} {
 
 # Run several decks side by side, one ngspice thread each
 # Jobs are {folder deck files} triples; returns the logs in the same order.
-proc ::eldtrim::kit::run_all {jobs} {
-    set pipes {}
-    foreach job $jobs {
-        lassign $job folder deck files
-        prepare $folder $files
-        lappend pipes [start $folder $deck]
+# At most width runs go at once, in the order given.
+proc ::eldtrim::kit::run_all {jobs {width 0}} {
+    if {$width <= 0} {
+        set width [llength $jobs]
     }
     set logs {}
     set problems {}
-    foreach job $jobs pipe $pipes {
-        if {[catch {finish $pipe [lindex $job 0]} log]} {
-            lappend problems $log
-            set log {}
+    for {set first 0} {$first < [llength $jobs]} {incr first $width} {
+        set batch [lrange $jobs $first [expr {$first + $width - 1}]]
+        set pipes {}
+        foreach job $batch {
+            lassign $job folder deck files
+            prepare $folder $files
+            lappend pipes [start $folder $deck]
         }
-        lappend logs $log
+        foreach job $batch pipe $pipes {
+            if {[catch {finish $pipe [lindex $job 0]} log]} {
+                lappend problems $log
+                set log {}
+            }
+            lappend logs $log
+        }
     }
     if {[llength $problems]} {
         error [join $problems \n]
@@ -238,6 +245,7 @@ proc ::eldtrim::kit::devices {corners folder {parameters {}}} {
                 error "corner $name: $figure came out at $value"
             }
         }
+        dict set values temp [dict get $corners $name temp]
         dict set result $name $values
     }
     return $result
@@ -273,6 +281,7 @@ proc ::eldtrim::kit::finger_resistance {corners folder} {
 }
 
 # Interpolate ohm um at a finger width, linear in 1 / width
+# Past the widest finger the last two widths carry on to 1 / width = 0.
 proc ::eldtrim::kit::ohm_um {table kind width} {
     set column [dict get {nmos 1 pmos 2} $kind]
     set points [lsort -real -index 0 $table]
@@ -281,12 +290,13 @@ proc ::eldtrim::kit::ohm_um {table kind width} {
     }
     set first [lindex $points 0 0]
     set last [lindex $points end 0]
-    if {$width < $first - 1e-9 || $width > $last + 1e-9} {
-        error "finger width $width um lies outside the simulated $first to $last um"
+    if {$width < $first - 1e-9} {
+        error "finger width $width um lies below the simulated $first um"
     }
-    for {set index 1} {$index < [llength $points]} {incr index} {
+    set count [llength $points]
+    for {set index 1} {$index < $count} {incr index} {
         set high [lindex $points $index]
-        if {$width <= [lindex $high 0] + 1e-9} {
+        if {$width <= [lindex $high 0] + 1e-9 || $index == $count - 1} {
             set low [lindex $points [expr {$index - 1}]]
             set x0 [expr {1.0 / [lindex $low 0]}]
             set x1 [expr {1.0 / [lindex $high 0]}]

@@ -57,12 +57,13 @@ proc ::eldtrim::model::positive {value what {zero_ok 0}} {
 # Check the parameters and cells of a model
 # Keys: vdd, freq, ropt (a side), inductance (a side), load (differential),
 # thermometer_bits, binary_bits, rail_vdd and rail_vss (ohm, shared by all
-# four arrays), and ap, an, bp, bn (phase and side), each a list of cells.
+# four arrays), rise and fall (bottom-plate edges, 10 to 90 %, s), and ap,
+# an, bp, bn (phase and side), each a list of cells.
 proc ::eldtrim::model::create {parameters} {
     variable arrays
-    set model [dict create rail_vdd 0.0 rail_vss 0.0 thermometer_bits 4 binary_bits 4]
+    set model [dict create rail_vdd 0.0 rail_vss 0.0 rise 0.0 fall 0.0 thermometer_bits 4 binary_bits 4]
     dict for {key value} $parameters {
-        if {$key ni [concat {vdd freq ropt inductance load rail_vdd rail_vss thermometer_bits binary_bits} $arrays]} {
+        if {$key ni [concat {vdd freq ropt inductance load rail_vdd rail_vss rise fall thermometer_bits binary_bits} $arrays]} {
             error "unknown model parameter $key"
         }
         dict set model $key $value
@@ -75,7 +76,7 @@ proc ::eldtrim::model::create {parameters} {
     foreach key {vdd freq ropt inductance load} {
         dict set model $key [positive [dict get $model $key] $key]
     }
-    foreach key {rail_vdd rail_vss} {
+    foreach key {rail_vdd rail_vss rise fall} {
         dict set model $key [positive [dict get $model $key] $key 1]
     }
     set expected [lines [dict get $model thermometer_bits] [dict get $model binary_bits]]
@@ -150,14 +151,32 @@ proc ::eldtrim::model::array_sums {cells on} {
     return [list $total $asserted $up $down $rest]
 }
 
+# Drive level of a bottom plate, 0 to 1, and its slope, on the segment that holds a time
+# The plate starts to rise at the shift and to fall half a period later, with
+# linear ramps of the given lengths.
+proc ::eldtrim::model::drive {time shift period rise fall} {
+    set local [expr {fmod($time - $shift + 2.0 * $period, $period)}]
+    set half [expr {0.5 * $period}]
+    if {$local < $rise} {
+        return [list [expr {$local / $rise}] [expr {1.0 / $rise}]]
+    } elseif {$local < $half} {
+        return {1.0 0.0}
+    } elseif {$local < $half + $fall} {
+        return [list [expr {1.0 - ($local - $half) / $fall}] [expr {-1.0 / $fall}]]
+    }
+    return {0.0 0.0}
+}
+
 # Evaluate one amplitude code at one phase code
 # Each side of the array is its Thevenin equivalent: the charge-weighted
-# bottom-plate square waves behind the side's whole capacitance and the
-# resistance sum(c^2 r) / C^2 of its branches in their present state, with
-# the shared rails adding (r_vdd + r_vss) times the square of the two sides'
-# difference in pulled-up capacitance. This holds to first order in the
-# switch time constant over the LO period. The loop is the two sides, two
-# series inductors and 2 x R_opt, which the ideal transformer shows to the load.
+# bottom-plate waves behind the side's whole capacitance and the resistance
+# sum(c^2 r) / C^2 of its branches in their present state, with the shared
+# rails adding (r_vdd + r_vss) times the square of the two sides' difference
+# in pulled-up capacitance. This holds to first order in the switch time
+# constant over the LO period. The bottom plates ramp over the rise and fall
+# times (10 to 90 %, stretched to full ramps), or step where these are zero.
+# The loop is the two sides, two series inductors and 2 x R_opt, which the
+# ideal transformer shows to the load.
 proc ::eldtrim::model::evaluate {model code phase} {
     variable pi
     variable phase_steps
@@ -167,8 +186,14 @@ proc ::eldtrim::model::evaluate {model code phase} {
     set on [asserted $model $code]
     dict with model {}
     set period [expr {1.0 / $freq}]
+    set half [expr {0.5 * $period}]
     set omega [expr {2.0 * $pi * $freq}]
     set delay [expr {$phase * $period / $phase_steps}]
+    set ramp_up [expr {$rise / 0.8}]
+    set ramp_down [expr {$fall / 0.8}]
+    if {$ramp_up >= 0.25 * $period || $ramp_down >= 0.25 * $period} {
+        error "bottom-plate edges of [expr {$rise * 1e12}] and [expr {$fall * 1e12}] ps leave no flat top at [expr {$freq / 1e9}] GHz"
+    }
 
     # Sums by array and side
     lassign [array_sums $ap $on] total_ap on_ap up_ap down_ap rest_ap
@@ -182,48 +207,83 @@ proc ::eldtrim::model::evaluate {model code phase} {
     set omega0_sq [expr {1.0 / ($two_l * $series_c)}]
     set rails [expr {$rail_vdd + $rail_vss}]
 
-    # Cut the period at every LO edge
-    set edges [list 0.0 [expr {0.5 * $period}] [expr {fmod($delay, $period)}] \
-        [expr {fmod($delay + 0.5 * $period, $period)}]]
-    set edges [lsort -real -unique $edges]
-    set intervals {}
-    foreach start $edges end [concat [lrange $edges 1 end] $period] {
-        if {$end - $start < 1e-6 * $period} {
-            continue
+    # Groups: asserted capacitance, side and the start of its rise
+    set groups [list [list $on_ap p 0.0] [list $on_an n $half] [list $on_bp p $delay] [list $on_bn n [expr {$delay + $half}]]]
+
+    # Cut the period at every corner of every ramp
+    set cuts {}
+    foreach group $groups {
+        set shift [lindex $group 2]
+        foreach corner [list 0.0 $ramp_up $half [expr {$half + $ramp_down}]] {
+            lappend cuts [expr {fmod($shift + $corner, $period)}]
         }
+    }
+    set cuts [lsort -real -unique $cuts]
+    set edges {}
+    foreach cut $cuts {
+        if {[llength $edges] == 0 || $cut - [lindex $edges end] > 1e-9 * $period} {
+            lappend edges $cut
+        }
+    }
+    if {$period - [lindex $edges end] <= 1e-9 * $period} {
+        set edges [lrange $edges 0 end-1]
+    }
+
+    # Drive, slope and switch state of each interval
+    set intervals {}
+    foreach start $edges end [concat [lrange $edges 1 end] [expr {[lindex $edges 0] + $period}]] {
         set middle [expr {0.5 * ($start + $end)}]
-        set a_high [expr {$middle < 0.5 * $period}]
-        set b_high [expr {fmod($middle - $delay + $period, $period) < 0.5 * $period}]
+        set levels {}
+        set slopes {}
+        set states {}
+        foreach group $groups {
+            lassign [drive $middle [lindex $group 2] $period $ramp_up $ramp_down] level slope
+            lappend levels [expr {$level - $slope * ($middle - $start)}]
+            lappend slopes $slope
+            lappend states [expr {$level > 0.5}]
+        }
+        lassign $states a_p a_n b_p b_n
+        lassign $levels l_ap l_an l_bp l_bn
+        lassign $slopes s_ap s_an s_bp s_bn
 
         # Pulled-up capacitance and resistance of each side
-        set high_p [expr {($a_high ? $on_ap : 0.0) + ($b_high ? $on_bp : 0.0)}]
-        set high_n [expr {(!$a_high ? $on_an : 0.0) + (!$b_high ? $on_bn : 0.0)}]
-        set sum_p [expr {$rest_ap + $rest_bp + ($a_high ? $up_ap : $down_ap) + ($b_high ? $up_bp : $down_bp)}]
-        set sum_n [expr {$rest_an + $rest_bn + (!$a_high ? $up_an : $down_an) + (!$b_high ? $up_bn : $down_bn)}]
+        set high_p [expr {($a_p ? $on_ap : 0.0) + ($b_p ? $on_bp : 0.0)}]
+        set high_n [expr {($a_n ? $on_an : 0.0) + ($b_n ? $on_bn : 0.0)}]
+        set sum_p [expr {$rest_ap + $rest_bp + ($a_p ? $up_ap : $down_ap) + ($b_p ? $up_bp : $down_bp)}]
+        set sum_n [expr {$rest_an + $rest_bn + ($a_n ? $up_an : $down_an) + ($b_n ? $up_bn : $down_bn)}]
         set share [expr {$high_p / $c_p - $high_n / $c_n}]
         set loop_r [expr {2.0 * $ropt + $sum_p / ($c_p * $c_p) + $sum_n / ($c_n * $c_n) + $rails * $share * $share}]
-        set drive [expr {$vdd * ($high_p / $c_p - $high_n / $c_n)}]
-        lappend intervals [dict create start $start length [expr {$end - $start}] \
-            alpha [expr {$loop_r / (2.0 * $two_l)}] charge [expr {$series_c * $drive}] \
-            thevenin_p [expr {$vdd * $high_p / $c_p}] thevenin_n [expr {$vdd * $high_n / $c_n}]]
+
+        # Thevenin voltages of each side at the start and their slopes
+        set thevenin_p [expr {$vdd * ($on_ap * $l_ap + $on_bp * $l_bp) / $c_p}]
+        set thevenin_n [expr {$vdd * ($on_an * $l_an + $on_bn * $l_bn) / $c_n}]
+        set slope_p [expr {$vdd * ($on_ap * $s_ap + $on_bp * $s_bp) / $c_p}]
+        set slope_n [expr {$vdd * ($on_an * $s_an + $on_bn * $s_bn) / $c_n}]
+        lappend intervals [dict create start $start length [expr {$end - $start}] loop_r $loop_r \
+            alpha [expr {$loop_r / (2.0 * $two_l)}] drive [expr {$thevenin_p - $thevenin_n}] \
+            slope [expr {$slope_p - $slope_n}] thevenin_p $thevenin_p thevenin_n $thevenin_n \
+            slope_p $slope_p slope_n $slope_n]
     }
 
     # Propagate q and i through each interval and compose one period
-    # The map of an interval is x -> E (x - x_eq) + x_eq, with x = (q, i)
-    # and x_eq = (C_s v, 0).
+    # Over an interval the drive is a + b t, with the particular solution
+    # q = C_s (a + b t) - R C_s^2 b, i = C_s b; the rest decays as e^(At).
     set map {1.0 0.0 0.0 1.0 0.0 0.0}
     set maps {}
     foreach interval $intervals {
-        set e [transition [dict get $interval alpha] $omega0_sq [dict get $interval length]]
-        lassign $e e11 e12 e21 e22
-        set q_eq [dict get $interval charge]
-        set offset_q [expr {$q_eq - $e11 * $q_eq}]
-        set offset_i [expr {-$e21 * $q_eq}]
-        lappend maps [list $e11 $e12 $e21 $e22 $offset_q $offset_i]
-        set map [compose $map [list $e11 $e12 $e21 $e22 $offset_q $offset_i]]
+        dict with interval {}
+        lassign [transition $alpha $omega0_sq $length] e11 e12 e21 e22
+        set q0 [expr {$series_c * $drive - $loop_r * $series_c * $series_c * $slope}]
+        set q1 [expr {$q0 + $series_c * $slope * $length}]
+        set i_eq [expr {$series_c * $slope}]
+        set offset_q [expr {$q1 - $e11 * $q0 - $e12 * $i_eq}]
+        set offset_i [expr {$i_eq - $e21 * $q0 - $e22 * $i_eq}]
+        set step [list $e11 $e12 $e21 $e22 $offset_q $offset_i]
+        lappend maps $step
+        set map [compose $map $step]
     }
 
-    # Periodic state at t = 0
+    # Periodic state at the first cut
     lassign $map m11 m12 m21 m22 m_q m_i
     set a11 [expr {1.0 - $m11}]
     set a12 [expr {-$m12}]
@@ -240,14 +300,13 @@ proc ::eldtrim::model::evaluate {model code phase} {
     set sums {1 {0.0 0.0} 3 {0.0 0.0}}
     set starts {}
     foreach interval $intervals e $maps {
-        lassign $e e11 e12 e21 e22 offset_q offset_i
-        set q_eq [dict get $interval charge]
-        set start [dict get $interval start]
-        set length [dict get $interval length]
-        set alpha [dict get $interval alpha]
+        dict with interval {}
+        lassign $e e11 e12 e21 e22
         lappend starts [list $q $i]
-        set d_q [expr {$q - $q_eq}]
-        set d_i $i
+        set q0 [expr {$series_c * $drive - $loop_r * $series_c * $series_c * $slope}]
+        set i_eq [expr {$series_c * $slope}]
+        set d_q [expr {$q - $q0}]
+        set d_i [expr {$i - $i_eq}]
         set w_q [expr {$e11 * $d_q + $e12 * $d_i}]
         set w_i [expr {$e21 * $d_q + $e22 * $d_i}]
         foreach k {1 3} {
@@ -270,6 +329,10 @@ proc ::eldtrim::model::evaluate {model code phase} {
             set part_re [expr {($num_re * $den_re + $num_im * $den_im) / $den_sq}]
             set part_im [expr {($num_im * $den_re - $num_re * $den_im) / $den_sq}]
 
+            # Particular current: i_eq (1 - e^(-jzh)) / (jz)
+            set part_re [expr {$part_re + $i_eq * sin($z * $length) / $z}]
+            set part_im [expr {$part_im - $i_eq * (1.0 - cos($z * $length)) / $z}]
+
             # Times e^(-jz t0)
             set c0 [expr {cos($z * $start)}]
             set s0 [expr {-sin($z * $start)}]
@@ -277,8 +340,8 @@ proc ::eldtrim::model::evaluate {model code phase} {
             dict set sums $k [list [expr {$sum_re + $part_re * $c0 - $part_im * $s0}] \
                 [expr {$sum_im + $part_re * $s0 + $part_im * $c0}]]
         }
-        set q [expr {$w_q + $q_eq}]
-        set i $w_i
+        set q [expr {$w_q + $q0 + $series_c * $slope * $length}]
+        set i [expr {$w_i + $i_eq}]
     }
 
     # Harmonics of the differential load voltage, peak
@@ -293,38 +356,48 @@ proc ::eldtrim::model::evaluate {model code phase} {
     dict set result pout_w $pout
 
     # Charge from vdd_pa: each asserted group takes C (VDD - dv_top) while it is pulled up
-    # The top plate is v_thevenin - q / C a side, taken just before each edge.
-    set top_before {}
+    # The top plate is v_thevenin - q / C a side, taken just before each rise and fall starts.
+    set top_at {}
     set count [llength $intervals]
     for {set index 0} {$index < $count} {incr index} {
-        set next [expr {($index + 1) % $count}]
         set interval [lindex $intervals $index]
+        set next [expr {($index + 1) % $count}]
         lassign [lindex $starts $next] q_end
+        set length [dict get $interval length]
         set edge [dict get [lindex $intervals $next] start]
-        dict set top_before $edge p [expr {[dict get $interval thevenin_p] - $q_end / $c_p}]
-        dict set top_before $edge n [expr {[dict get $interval thevenin_n] + $q_end / $c_n}]
+        dict set top_at $edge p [expr {[dict get $interval thevenin_p] + [dict get $interval slope_p] * $length - $q_end / $c_p}]
+        dict set top_at $edge n [expr {[dict get $interval thevenin_n] + [dict get $interval slope_n] * $length + $q_end / $c_n}]
     }
     set charge 0.0
-    set half [expr {0.5 * $period}]
-    foreach {group side rise fall} [list $on_ap p 0.0 $half $on_an n $half 0.0 \
-            $on_bp p $delay [expr {$delay + $half}] $on_bn n [expr {$delay + $half}] $delay] {
-        if {$group == 0.0} {
+    foreach group $groups {
+        lassign $group capacitance side shift
+        if {$capacitance == 0.0} {
             continue
         }
-        set rise [nearest_edge $top_before [expr {fmod($rise, $period)}]]
-        set fall [nearest_edge $top_before [expr {fmod($fall, $period)}]]
-        set charge [expr {$charge + $group * ($vdd - [dict get $top_before $fall $side] + [dict get $top_before $rise $side])}]
+        set rise_at [nearest_edge $top_at [expr {fmod($shift, $period)}] $period]
+        set fall_at [nearest_edge $top_at [expr {fmod($shift + $half, $period)}] $period]
+        set charge [expr {$charge + $capacitance * ($vdd - [dict get $top_at $fall_at $side] + [dict get $top_at $rise_at $side])}]
     }
     dict set result idd_pa [expr {$charge / $period}]
+
+    # Take the supply charge from the loop with stepped plates
+    # With ramps the count from each rise to each fall leaves out the charge
+    # that the pull-up still gives while its plate falls.
+    if {$rise > 0 || $fall > 0} {
+        dict set model rise 0.0
+        dict set model fall 0.0
+        dict set result idd_pa [dict get [evaluate $model $code $phase] idd_pa]
+    }
     return $result
 }
 
-# Find the edge key that a time falls on
-proc ::eldtrim::model::nearest_edge {edges time} {
+# Find the edge key that a time falls on, across the wrap of the period
+proc ::eldtrim::model::nearest_edge {edges time period} {
     set best {}
     set distance Inf
     foreach edge [dict keys $edges] {
         set gap [expr {abs($edge - $time)}]
+        set gap [expr {min($gap, $period - $gap)}]
         if {$gap < $distance} {
             set distance $gap
             set best $edge

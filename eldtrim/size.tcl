@@ -12,7 +12,7 @@ namespace eval ::eldtrim::size {
     # Options and their defaults
     variable defaults {
         vdd 1.2 load 100 freq 0.9e9 q 1 ropt {} bits 8 split 4+4
-        pout 6.5 inl 0.6 current 27 fanout 4
+        pout 6.5 inl 0.6 current 27 fanout 4 ratio study study doc/ratio_study.md
         table spice/scpa_sizes.spice spec signoff/scpa.limits.toml run build/eldtrim/size
     }
 
@@ -21,21 +21,23 @@ namespace eval ::eldtrim::size {
     variable min_width 0.15
     variable max_finger 8.0
     variable length 0.13
-    variable predriver_ratio 2.0
     variable side_step 0.01
     variable cell_units {1 2 4 8 16}
     variable lo_wiring_ff 100.0
+    variable lo_edge 30e-12
     variable lo_path_ma 2.5
     variable bias_ma 0.1
     variable nominal_phase 85
 
     # Search grid: R_opt a side, NMOS time constant over the LO period, PMOS/NMOS ratio
-    # A bottom-plate edge (10 to 90 %) above 4 % of the period takes more than
-    # 0.4 % of the fundamental, which is most of the model's ideal-edge error.
+    # The switch's own edge (10 to 90 %, gate as a step) is held to 4 % of the
+    # period. Past that the switch, not its predriver, sets the bottom-plate
+    # edge, and the fundamental loses more than 0.4 % to it.
     variable edge_limit 4.0
     variable ropt_grid {50 60 75 90}
     variable tau_grid {0.0025 0.00375 0.005 0.00625 0.0075 0.01 0.015 0.02}
     variable ratio_grid {2 equal 4 6 8}
+
 
     # CML buffer choices
     variable cml_swing 0.35
@@ -83,6 +85,10 @@ proc ::eldtrim::size::options {arguments} {
         if {$ropt <= 0} {
             error "--ropt must be above zero, not $ropt"
         }
+    }
+    set ratio [dict get $options ratio]
+    if {$ratio ni {study equal} && (![string is double -strict $ratio] || [string match -nocase *n* $ratio] || $ratio <= 0)} {
+        error "--ratio must be study, equal or a number above zero, not '$ratio'"
     }
     if {![string is integer -strict [dict get $options bits]]} {
         error "--bits must be a whole number, not '[dict get $options bits]'"
@@ -178,29 +184,85 @@ proc ::eldtrim::size::cell_resistance {cell devices} {
         [device_resistance $devices nmos [dict get $cell sw_wn] [dict get $cell sw_nfn]]]
 }
 
-# Bottom-plate rise and fall of a cell into its own units, s
-# The 10 to 90 % edge of a device at full gate drive is the integral of dV / I
-# over the swing times the load, scaled from 2 um fingers by the on-resistance.
-proc ::eldtrim::size::cell_edges {cell devices unit_c} {
-    set load [expr {[dict get $cell k] * $unit_c + 1e-15 * ([dict get $cell sw_wn] * [dict get $devices nmos_drain_ff_um]
-        + [dict get $cell sw_wp] * [dict get $devices pmos_drain_ff_um])}]
-    lassign [cell_resistance $cell $devices] rp rn
-    set rise [expr {[dict get $devices pmos_edge_ohm_um] / [dict get $devices pmos_ron_ohm_um] * $rp * $load}]
-    set fall [expr {[dict get $devices nmos_edge_ohm_um] / [dict get $devices nmos_ron_ohm_um] * $rn * $load}]
-    return [list $rise $fall]
+# Step edge (10 to 90 %) of one device of a width in fingers into a load, s
+# The integral of dV / I over the swing at full gate drive is taken on 2 um
+# fingers and scaled to the finger width by the on-resistance.
+proc ::eldtrim::size::device_edge {devices kind width count load} {
+    set ohm [device_resistance $devices $kind $width $count]
+    return [expr {[dict get $devices ${kind}_edge_ohm_um] / [dict get $devices ${kind}_ron_ohm_um] * $ohm * $load}]
 }
 
-# Size the chain of one switch cell of k units from the unit widths
-# Each stage drives the next at the stated fan-out in gate charge. The NAND2
-# has its series NMOS at twice the width of an inverter's. With balance set,
-# the PMOS is widened or narrowed until its on-resistance equals the NMOS's
-# at the cell's own finger widths.
-proc ::eldtrim::size::switch_cell {k wn wp devices fanout {balance 0}} {
-    variable predriver_ratio
+# Bottom-plate edges of a cell into its own units, s
+# Each stage's output edge is its step edge combined with half its input
+# edge in quadrature, from the converter's LO edge onwards. The NAND2's
+# series NMOS pair is twice as slow as one of them. Returns the rise and fall of
+# the whole chain, then of the switch alone with its gate as a step.
+proc ::eldtrim::size::cell_edges {cell devices unit_c} {
+    variable lo_edge
+    set f 1e-15
     set gate_n [dict get $devices nmos_gate_ff_um]
     set gate_p [dict get $devices pmos_gate_ff_um]
-    set beta $predriver_ratio
+    set drain_n [dict get $devices nmos_drain_ff_um]
+    set drain_p [dict get $devices pmos_drain_ff_um]
+    dict with cell {}
 
+    # Loads of the NAND2 output, both inverter outputs and the bottom plate
+    set node_nb [expr {$f * ($pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p)}]
+    set node_p1 [expr {$f * ($pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p)}]
+    set node_g [expr {$f * ($sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p)}]
+    set node_bp [expr {$k * $unit_c + $f * ($sw_wn * $drain_n + $sw_wp * $drain_p)}]
+
+    # LO rising: NAND2 falls, first inverter rises, gate falls, plate rises
+    set steps_rise [list [expr {2.0 * [device_edge $devices nmos $nand_wn 1 $node_nb]}] \
+        [device_edge $devices pmos $pre1_wp 1 $node_p1] [device_edge $devices nmos $pre2_wn $pre2_nfn $node_g] \
+        [device_edge $devices pmos $sw_wp $sw_nfp $node_bp]]
+    set steps_fall [list [device_edge $devices pmos $nand_wp 1 $node_nb] \
+        [device_edge $devices nmos $pre1_wn 1 $node_p1] [device_edge $devices pmos $pre2_wp $pre2_nfp $node_g] \
+        [device_edge $devices nmos $sw_wn $sw_nfn $node_bp]]
+    set result {}
+    foreach steps [list $steps_rise $steps_fall] {
+        set edge $lo_edge
+        foreach step $steps {
+            set edge [expr {sqrt($step * $step + 0.25 * $edge * $edge)}]
+        }
+        lappend result $edge
+    }
+    return [concat $result [lindex $steps_rise end] [lindex $steps_fall end]]
+}
+
+# PMOS/NMOS ratio of the predriver stages for equal rise and fall edges
+proc ::eldtrim::size::predriver_ratio {devices} {
+    return [expr {round(20.0 * [dict get $devices pmos_edge_ohm_um] / [dict get $devices nmos_edge_ohm_um]) / 20.0}]
+}
+
+# Size the driver chain of one unit from its switch widths, before scaling
+# Each stage drives the next at the stated fan-out in gate charge, and a
+# stage that comes out below the minimum width is held there with its ratio
+# kept. The NAND2 has its series NMOS at twice the width of an inverter's.
+proc ::eldtrim::size::unit_chain {wn wp devices fanout} {
+    variable min_width
+    set gate_n [dict get $devices nmos_gate_ff_um]
+    set gate_p [dict get $devices pmos_gate_ff_um]
+    set beta [predriver_ratio $devices]
+    set smallest [expr {$min_width / min(1.0, $beta)}]
+
+    set load [expr {$wn * $gate_n + $wp * $gate_p}]
+    set pre2 [expr {max($smallest, $load / $fanout / ($gate_n + $beta * $gate_p))}]
+    set load [expr {$pre2 * ($gate_n + $beta * $gate_p)}]
+    set pre1 [expr {max($smallest, $load / $fanout / ($gate_n + $beta * $gate_p))}]
+    set load [expr {$pre1 * ($gate_n + $beta * $gate_p)}]
+    set nand [expr {max($min_width / min(2.0, $beta), $load / $fanout / (2.0 * $gate_n + $beta * $gate_p))}]
+    return [dict create pre2_wn [snap_width $pre2] pre2_wp [snap_width [expr {$beta * $pre2}]] \
+        pre1_wn [snap_width $pre1] pre1_wp [snap_width [expr {$beta * $pre1}]] \
+        nand_wn [snap_width [expr {2.0 * $nand}]] nand_wp [snap_width [expr {$beta * $nand}]]]
+}
+
+# Size the chain of one switch cell of k units
+# Every stage of a cell is k times the unit's, so that every cell sees the
+# same fan-out at every stage and switches with the same delay. With balance
+# set, the switch PMOS is widened or narrowed until its on-resistance equals
+# the NMOS's at the cell's own finger widths.
+proc ::eldtrim::size::switch_cell {k wn wp devices fanout {balance 0}} {
     lassign [fingers [expr {$k * $wn}]] sw_wn sw_nfn
     lassign [fingers [expr {$k * $wp}]] sw_wp sw_nfp
     if {$balance} {
@@ -210,25 +272,73 @@ proc ::eldtrim::size::switch_cell {k wn wp devices fanout {balance 0}} {
             lassign [fingers [expr {$sw_wp * $rp / $rn}]] sw_wp sw_nfp
         }
     }
-    set load [expr {$sw_wn * $gate_n + $sw_wp * $gate_p}]
 
-    set base [expr {$load / $fanout / ($gate_n + $beta * $gate_p)}]
-    lassign [fingers $base] pre2_wn pre2_nfn
-    lassign [fingers [expr {$beta * $base}]] pre2_wp pre2_nfp
-    set load [expr {$pre2_wn * $gate_n + $pre2_wp * $gate_p}]
+    set unit [unit_chain $wn $wp $devices $fanout]
+    lassign [fingers [expr {$k * [dict get $unit pre2_wn]}]] pre2_wn pre2_nfn
+    lassign [fingers [expr {$k * [dict get $unit pre2_wp]}]] pre2_wp pre2_nfp
+    set cell [dict create k $k sw_wn $sw_wn sw_nfn $sw_nfn sw_wp $sw_wp sw_nfp $sw_nfp \
+        pre2_wn $pre2_wn pre2_nfn $pre2_nfn pre2_wp $pre2_wp pre2_nfp $pre2_nfp]
+    foreach name {pre1_wn pre1_wp nand_wn nand_wp} {
+        dict set cell $name [expr {$k * [dict get $unit $name]}]
+    }
+    return $cell
+}
 
-    set base [expr {$load / $fanout / ($gate_n + $beta * $gate_p)}]
-    set pre1_wn [snap_width $base]
-    set pre1_wp [snap_width [expr {$beta * $base}]]
-    set load [expr {$pre1_wn * $gate_n + $pre1_wp * $gate_p}]
+# Load of each node of a cell's chain, F: NAND2 output, first inverter, switch gate
+proc ::eldtrim::size::node_loads {cell devices} {
+    set gate_n [dict get $devices nmos_gate_ff_um]
+    set gate_p [dict get $devices pmos_gate_ff_um]
+    set drain_n [dict get $devices nmos_drain_ff_um]
+    set drain_p [dict get $devices pmos_drain_ff_um]
+    dict with cell {}
+    return [dict create \
+        nand [expr {1e-15 * ($pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p)}] \
+        pre1 [expr {1e-15 * ($pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p)}] \
+        pre2 [expr {1e-15 * ($sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p)}]]
+}
 
-    set base [expr {$load / $fanout / (2.0 * $gate_n + $beta * $gate_p)}]
-    set nand_wn [snap_width [expr {2.0 * $base}]]
-    set nand_wp [snap_width [expr {$beta * $base}]]
-
-    return [dict create k $k sw_wn $sw_wn sw_nfn $sw_nfn sw_wp $sw_wp sw_nfp $sw_nfp \
-        pre2_wn $pre2_wn pre2_nfn $pre2_nfn pre2_wp $pre2_wp pre2_nfp $pre2_nfp \
-        pre1_wn $pre1_wn pre1_wp $pre1_wp nand_wn $nand_wn nand_wp $nand_wp]
+# Size a cell of k units to switch with the reference cell
+# The switch devices get k / k_ref of the reference's conductance, taken at
+# their own finger width, so that every unit sees the same on-resistance.
+# Each driver stage, from the switch back, then gets the conductance that
+# gives its output node the reference's time constant, its own drains
+# included. A device held at the minimum width stays a little fast.
+proc ::eldtrim::size::match_cell {k reference devices} {
+    set scale [expr {double($k) / [dict get $reference k]}]
+    set cell [dict create k $k]
+    foreach name {pre2_wn pre2_wp pre1_wn pre1_wp nand_wn nand_wp} {
+        dict set cell $name [expr {$scale * [dict get $reference $name]}]
+    }
+    foreach name {pre2_nfn pre2_nfp} {
+        dict set cell $name 1
+    }
+    set reference_loads [node_loads $reference $devices]
+    foreach {stage kind width count} {sw nmos sw_wn sw_nfn sw pmos sw_wp sw_nfp pre2 nmos pre2_wn pre2_nfn
+            pre2 pmos pre2_wp pre2_nfp pre1 nmos pre1_wn {} pre1 pmos pre1_wp {} nand nmos nand_wn {} nand pmos nand_wp {}} {
+        set reference_width [dict get $reference $width]
+        set reference_count [expr {$count eq "" ? 1 : [dict get $reference $count]}]
+        set reference_r [device_resistance $devices $kind $reference_width $reference_count]
+        set wanted [expr {$scale * $reference_width}]
+        for {set step 0} {$step < 6} {incr step} {
+            if {$count eq ""} {
+                set drawn [list [snap_width $wanted] 1]
+            } else {
+                set drawn [fingers $wanted]
+            }
+            dict set cell $width [lindex $drawn 0]
+            if {$count ne ""} {
+                dict set cell $count [lindex $drawn 1]
+            }
+            if {$stage eq "sw"} {
+                set target [expr {$reference_r / $scale}]
+            } else {
+                set target [expr {$reference_r * [dict get $reference_loads $stage] / [dict get [node_loads $cell $devices] $stage]}]
+            }
+            set resistance [device_resistance $devices $kind {*}$drawn]
+            set wanted [expr {[lindex $drawn 0] * $resistance / $target}]
+        }
+    }
+    return $cell
 }
 
 # Charge in fF that one cycle of an asserted cell takes from vdd_pa and vdd,
@@ -251,6 +361,18 @@ proc ::eldtrim::size::cell_charge {cell devices} {
     return [dict create vdd_pa $switch vdd [expr {$node_g + $node_p1 + $node_nb}] lo $lo]
 }
 
+# Slowest edges of any cell of a design: chain rise and fall, switch rise and fall
+proc ::eldtrim::size::design_edges {design devices coefficients} {
+    variable cell_units
+    set unit_c [::eldtrim::handcalc::cmim [dict get $design side] $coefficients 1]
+    set slowest {0.0 0.0 0.0 0.0}
+    foreach k $cell_units {
+        set edges [cell_edges [dict get $design cells $k] $devices $unit_c]
+        set slowest [lmap old $slowest new $edges {expr {max($old, $new)}}]
+    }
+    return $slowest
+}
+
 # Build the model of one design at one corner, a cell a data line
 proc ::eldtrim::size::model_of {options design devices coefficients} {
     set unit_c [::eldtrim::handcalc::cmim [dict get $design side] $coefficients 1]
@@ -260,9 +382,10 @@ proc ::eldtrim::size::model_of {options design devices coefficients} {
         lassign [cell_resistance [dict get $design cells $k] $devices] rp rn
         lappend cells [list $line [expr {$k * $unit_c}] $rp $rn]
     }
+    lassign [design_edges $design $devices $coefficients] rise fall
     return [::eldtrim::model::create [dict create vdd [dict get $options vdd] freq [dict get $options freq] \
         ropt [dict get $design ropt] inductance [dict get $design inductance] load [dict get $options load] \
-        thermometer_bits $thermometer binary_bits $binary ap $cells an $cells bp $cells bn $cells]]
+        rise $rise fall $fall thermometer_bits $thermometer binary_bits $binary ap $cells an $cells bp $cells bn $cells]]
 }
 
 # Evaluate a design at one corner: Pout, INL at the major carry, currents
@@ -305,17 +428,10 @@ proc ::eldtrim::size::evaluate {options design devices coefficients} {
     set lo_ma [expr {$lo_ff * $scale}]
     set total_ma [expr {$pa_ma + $driver_ma + $lo_ma + $lo_path_ma + $bias_ma}]
 
-    # Slowest bottom-plate edge of any cell
-    set unit_c [::eldtrim::handcalc::cmim [dict get $design side] $coefficients 1]
-    set rise 0.0
-    set fall 0.0
-    foreach k $cell_units {
-        lassign [cell_edges [dict get $design cells $k] $devices $unit_c] cell_rise cell_fall
-        set rise [expr {max($rise, $cell_rise)}]
-        set fall [expr {max($fall, $cell_fall)}]
-    }
+    # Slowest bottom-plate edges of any cell, of the chain and of the switch alone
+    lassign [design_edges $design $devices $coefficients] rise fall switch_rise switch_fall
     return [dict create rise_ps [expr {$rise * 1e12}] fall_ps [expr {$fall * 1e12}] \
-        edge_pct [expr {100.0 * max($rise, $fall) * $freq}] pout_dbm [expr {10.0 * log10($pout / 1e-3)}] h1_v $top \
+        edge_pct [expr {100.0 * max($switch_rise, $switch_fall) * $freq}] pout_dbm [expr {10.0 * log10($pout / 1e-3)}] h1_v $top \
         inl_127 $inl_low inl_128 $inl_high dnl_128 $dnl \
         pa_ma $pa_ma driver_ma $driver_ma lo_ma $lo_ma array_ma [expr {$pa_ma + $driver_ma}] \
         total_ma $total_ma eff_pct [expr {100.0 * $pout / ($vdd * $total_ma * 1e-3)}]]
@@ -324,9 +440,11 @@ proc ::eldtrim::size::evaluate {options design devices coefficients} {
 # Put together one design point from R_opt, NMOS width and ratio
 proc ::eldtrim::size::design {options network wn wp devices {balance 0}} {
     variable cell_units
+    set largest [tcl::mathfunc::max {*}$cell_units]
+    set reference [switch_cell $largest $wn $wp $devices [dict get $options fanout] $balance]
     set cells [dict create]
     foreach k $cell_units {
-        dict set cells $k [switch_cell $k $wn $wp $devices [dict get $options fanout] $balance]
+        dict set cells $k [match_cell $k $reference $devices]
     }
     lassign [split [dict get $options split] +] thermometer binary
     set design [dict merge $network [dict create wn $wn wp $wp cells $cells \
@@ -335,7 +453,10 @@ proc ::eldtrim::size::design {options network wn wp devices {balance 0}} {
 }
 
 # Search the trade of R_opt, switch width and ratio at tt
-proc ::eldtrim::size::search {options devices coefficients} {
+# The chosen ratio is searched beside the grid's. INL is printed from the
+# model but is not a target here, because the model's first-order bow does
+# not hold at 60 degrees; the ratio study sets the ratio for INL.
+proc ::eldtrim::size::search {options devices coefficients chosen} {
     variable ropt_grid
     variable tau_grid
     variable ratio_grid
@@ -346,40 +467,39 @@ proc ::eldtrim::size::search {options devices coefficients} {
     if {[dict get $options ropt] ne ""} {
         set ropts [list [dict get $options ropt]]
     }
+    set ratios $ratio_grid
+    if {$chosen ni $ratios} {
+        lappend ratios $chosen
+    }
 
     set rows {}
     foreach ropt $ropts {
         set network [network $options $coefficients $ropt]
         foreach fraction $tau_grid {
             set wn [snap_width [expr {[dict get $devices nmos_ron_ohm_um] * [dict get $network unit_c] * 1e6 / ($fraction * $period) * 1e-6}]]
-            foreach ratio $ratio_grid {
-                set balance [expr {$ratio eq "equal"}]
-                if {$balance} {
-                    set ratio $equal
-                }
+            foreach label $ratios {
+                set balance [expr {$label eq "equal"}]
+                set ratio [expr {$balance ? $equal : $label}]
                 set wp [snap_width [expr {$ratio * $wn}]]
                 set design [design $options $network $wn $wp $devices $balance]
                 set figures [evaluate $options $design $devices $coefficients]
                 set meets [expr {[dict get $figures edge_pct] <= $edge_limit
                     && [dict get $figures pout_dbm] >= [dict get $options pout]
-                    && abs([dict get $figures inl_127]) <= [dict get $options inl]
                     && [dict get $figures total_ma] <= [dict get $options current]}]
                 lappend rows [dict create ropt [dict get $network ropt] side [dict get $network side] \
-                    tau_fraction $fraction wn $wn wp $wp ratio [expr {$wp / $wn}] balanced $balance \
-                    figures $figures meets $meets design $design]
+                    tau_fraction $fraction wn $wn wp $wp ratio [expr {$wp / $wn}] label $label \
+                    chosen [expr {$label eq $chosen}] figures $figures meets $meets design $design]
             }
         }
     }
     return $rows
 }
 
-# Pick the design of highest efficiency among those that meet every target
-# Only designs with the ratio for equal on-resistance are taken. The other
-# ratios show the bow that the trade would buy.
+# Pick the design of highest efficiency with the chosen ratio that meets every target
 proc ::eldtrim::size::choose {rows} {
     set best {}
     foreach row $rows {
-        if {![dict get $row meets] || ![dict get $row balanced]} {
+        if {![dict get $row meets] || ![dict get $row chosen]} {
             continue
         }
         if {$best eq "" || [dict get $row figures eff_pct] > [dict get $best figures eff_pct]} {
@@ -387,9 +507,37 @@ proc ::eldtrim::size::choose {rows} {
         }
     }
     if {$best eq ""} {
-        error "no searched design with equal on-resistance meets the targets"
+        error "no searched design with the chosen ratio meets the targets"
     }
     return $best
+}
+
+# Read the chosen ratio and its design point from the ratio study
+proc ::eldtrim::size::read_study {path} {
+    set text [::eldtrim::handcalc::slurp $path]
+    set pattern {<!-- chosen ratio (\S+) ropt (\S+) wn (\S+) worst_inl (\S+) worst_dnl (\S+) -->}
+    set found [regexp -all -inline $pattern $text]
+    if {[llength $found] != 6} {
+        error "$path does not hold exactly one chosen line of the ratio study"
+    }
+    lassign $found all ratio ropt wn inl dnl
+    if {$ratio ne "equal"} {
+        ::eldtrim::handcalc::positive $ratio "study ratio"
+    }
+    return [dict create ratio $ratio ropt [::eldtrim::handcalc::positive $ropt "study R_opt"] \
+        wn [::eldtrim::handcalc::positive $wn "study NMOS width"] \
+        worst_inl [::eldtrim::handcalc::number $inl "study INL"] worst_dnl [::eldtrim::handcalc::number $dnl "study DNL"]]
+}
+
+# Check that the study was run at the chosen design and holds its targets
+proc ::eldtrim::size::check_study {study row options} {
+    if {abs([dict get $study ropt] - [dict get $row ropt]) > 0.01 || abs([dict get $study wn] - [dict get $row wn]) > 1e-6} {
+        error [format "the ratio study was run at R_opt %.2f ohm and %.3f um of NMOS, and the trade now picks %.2f ohm and %.3f um; run 'tclsh eldtrim/eldtrim.tcl study-ratio' on a table of that design" \
+            [dict get $study ropt] [dict get $study wn] [dict get $row ropt] [dict get $row wn]]
+    }
+    if {[dict get $study worst_inl] > [dict get $options inl]} {
+        error [format "the ratio study's worst INL of %.3f LSB misses the %.2f LSB target" [dict get $study worst_inl] [dict get $options inl]]
+    }
 }
 
 # Size the CML LO buffer and bound its npn13G2 voltages at each corner
@@ -429,15 +577,24 @@ proc ::eldtrim::size::cml_corners {options cml devices_by_corner} {
     }
     dict set cml rppd_length $length
 
+    # Bound the pair at the input's peak and at its zero crossing
+    # At the peak one device takes the whole tail. At the crossing each takes
+    # half, its VBE is VT ln 2 lower, and the emitters sit lowest.
     set base_high [expr {$cml_common_mode + $cml_input_swing / 4.0}]
     set base_low [expr {$cml_common_mode - $cml_input_swing / 4.0}]
+    set boltzmann_q 8.617333e-5
     set bounds [dict create]
     dict for {corner devices} $devices_by_corner {
         set resistance [expr {[dict get $devices rppd_ohm_um] * $length + [dict get $devices rppd_ends_ohm]}]
-        set emitter [expr {$base_high - [dict get $devices npn_vbe_v]}]
+        set vbe [dict get $devices npn_vbe_v]
+        set thermal [expr {$boltzmann_q * ([dict get $devices temp] + 273.15)}]
+        set emitter [expr {$base_high - $vbe}]
+        set crossing [expr {$cml_common_mode - ($vbe - $thermal * log(2.0))}]
         set collector_on [expr {$vdd - [dict get $cml tail] * $resistance}]
-        dict set bounds $corner [dict create rload $resistance vbe [dict get $devices npn_vbe_v] \
-            tail_v $emitter vce_on [expr {$collector_on - $emitter}] vce_off [expr {$vdd - $emitter}] \
+        set collector_half [expr {$vdd - 0.5 * [dict get $cml tail] * $resistance}]
+        dict set bounds $corner [dict create rload $resistance vbe $vbe tail_v $emitter tail_min_v $crossing \
+            vce_on [expr {$collector_on - $emitter}] \
+            vce_off [expr {max($vdd - $emitter, $collector_half - $crossing)}] \
             reverse_vbe [expr {$emitter - $base_low}]]
     }
     dict set cml corners $bounds
@@ -520,7 +677,7 @@ proc ::eldtrim::size::coefficients {corners} {
 
 # Print the searched trade, one design a line
 proc ::eldtrim::size::print_trade {rows chosen} {
-    puts "size: trade at tt, phase code 85, full code for Pout and current"
+    puts "size: trade at tt, phase code 85, full code for Pout and current; INL from the model, shown only"
     puts [format "size: %8s %6s %7s %6s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
         R_opt side tau/T wn wp ratio edge Pout INL127 array total eff meets]
     puts [format "size: %8s %6s %7s %6s %6s %6s %6s %8s %8s %8s %8s %8s %5s" \
@@ -580,8 +737,18 @@ proc ::eldtrim::size::main {arguments} {
 
     # Search at tt and check the chosen design at every corner
     set typical [dict get $devices tt]
-    set rows [search $options $typical [dict get $coefficients tt]]
+    set ratio [dict get $options ratio]
+    if {$ratio eq "study"} {
+        set study [read_study [dict get $options study]]
+        set ratio [dict get $study ratio]
+        puts [format "size: PMOS/NMOS %s from the ratio study, worst carry INL %.3f LSB and DNL %.3f LSB over the corners" \
+            $ratio [dict get $study worst_inl] [dict get $study worst_dnl]]
+    }
+    set rows [search $options $typical [dict get $coefficients tt] $ratio]
     set chosen [choose $rows]
+    if {[dict get $options ratio] eq "study"} {
+        check_study $study $chosen $options
+    }
     print_trade $rows $chosen
     set design [dict get $chosen design]
     set cml [cml_corners $options $cml $devices]
@@ -607,7 +774,7 @@ proc ::eldtrim::size::main {arguments} {
         [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp]}] \
         [expr {[dict get $typical nmos_ron_ohm_um] / [dict get $design wn] * [dict get $design unit_c] * 1e12}] \
         [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp] * [dict get $design unit_c] * 1e12}]]
-    puts "size: switch cells, fan-out [dict get $options fanout], predriver PMOS/NMOS $::eldtrim::size::predriver_ratio (um, fingers; ohm and ps at tt)"
+    puts "size: switch cells, k times the unit chain, fan-out [dict get $options fanout], predriver PMOS/NMOS [predriver_ratio $typical] (um, fingers; ohm and ps at tt)"
     foreach k $cell_units {
         set cell [dict get $design cells $k]
         lassign [cell_resistance $cell $typical] rp rn
@@ -638,8 +805,8 @@ proc ::eldtrim::size::main {arguments} {
         [expr {[dict get $cml tail] * 1e6}] [dict get $cml mirror] [dict get $cml rload] \
         [dict get $cml rppd_width] [dict get $cml rppd_length] [dict get $cml nx] [expr {[dict get $cml bandwidth] / 1e9}]]
     dict for {name bound} [dict get $cml corners] {
-        puts [format "size:   %-10s VBE %.3f V, tail node %.3f V, VCE on %.3f V, VCE off %.3f V, reverse VBE %+.3f V, load %.1f ohm" \
-            $name [dict get $bound vbe] [dict get $bound tail_v] [dict get $bound vce_on] [dict get $bound vce_off] \
+        puts [format "size:   %-10s VBE %.3f V, tail node %.3f V (%.3f V at the crossing), VCE on %.3f V, largest VCE %.3f V, reverse VBE %+.3f V, load %.1f ohm" \
+            $name [dict get $bound vbe] [dict get $bound tail_v] [dict get $bound tail_min_v] [dict get $bound vce_on] [dict get $bound vce_off] \
             [dict get $bound reverse_vbe] [dict get $bound rload]]
     }
     puts [format "size:   largest VCE %.3f V against BVCEO %.1f V, largest reverse VBE %+.3f V against %.1f V" \

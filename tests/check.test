@@ -84,8 +84,13 @@ proc verdicts_of {pattern} {
     return $found
 }
 
-set design {side 2.0 cells {1 {sw_wn 0.5 sw_wp 1.0} 16 {sw_wn 8.0 sw_wp 16.0}}}
-set devices {nmos_ron_ohm_um 600.0 pmos_ron_ohm_um 1800.0 nmos_drain_ff_um 1.0 pmos_drain_ff_um 0.8}
+set design {side 2.0 cells {
+    1 {k 1 sw_wn 0.5 sw_nfn 1 sw_wp 1.0 sw_nfp 1 pre2_wn 0.25 pre2_nfn 1 pre2_wp 0.5 pre2_nfp 1
+        pre1_wn 0.25 pre1_wp 0.25 nand_wn 0.25 nand_wp 0.25}
+    16 {k 16 sw_wn 8.0 sw_nfn 1 sw_wp 16.0 sw_nfp 2 pre2_wn 4.0 pre2_nfn 1 pre2_wp 8.0 pre2_nfp 1
+        pre1_wn 4.0 pre1_wp 4.0 nand_wn 4.0 nand_wp 4.0}}}
+set devices {nmos_ron_ohm_um 600.0 pmos_ron_ohm_um 1800.0 nmos_drain_ff_um 1.0 pmos_drain_ff_um 0.8
+    nmos_gate_ff_um 2.0 pmos_gate_ff_um 2.0 nmos_edge_ohm_um 1200.0 pmos_edge_ohm_um 3600.0}
 set coefficients {area 1.5e-15 perimeter 40e-18}
 
 puts "check: options and netlist reading"
@@ -132,12 +137,18 @@ test check-1.10 {a cell defined twice fails} {
 
 puts "check: hand figures on synthetic sizes"
 
+# A unit of 2 um at 1.5 fF/um2 and 40 aF/um is 6.32 fF. The k1 edges run
+# through loads of 1.65, 1.95, 3.65 and 7.62 fF with step edges of twice R C:
+# rising 15.84, 28.08, 17.52 and 27.432 ps, falling 23.76, 9.36, 26.28 and
+# 18.288 ps. From a 30 ps LO, each output is sqrt(step^2 + (input / 2)^2),
+# so the bottom plate rises in 29.765 ps and falls in 22.911 ps.
 test check-2.1 {hand figures of a known design} {
     set figures [eldtrim::check::hand $design $devices $coefficients {1 16}]
     list [near [dict get $figures unit_c_ff] 6.32] [near [dict get $figures k1_ron_up_ohm] 1800.0] \
         [near [dict get $figures k1_ron_down_ohm] 1200.0] [near [dict get $figures k16_ron_up_ohm] 112.5] \
-        [near [dict get $figures k16_ron_down_ohm] 75.0] [near [dict get $figures k1_rise_ps] 30.1752]
-} {1 1 1 1 1 1}
+        [near [dict get $figures k16_ron_down_ohm] 75.0] [expr {abs([dict get $figures k1_rise_ps] - 29.7652) < 1e-3}] \
+        [expr {abs([dict get $figures k1_fall_ps] - 22.9112) < 1e-3}]
+} {1 1 1 1 1 1 1}
 
 test check-2.2 {a cell the table lacks fails} {
     failure {eldtrim::check::hand $design $devices $coefficients {1 4}}
@@ -162,8 +173,9 @@ puts "check: figures out of ngspice logs"
 test check-3.1 {every figure of a whole run} {
     set figures [eldtrim::check::measured [case_logs] {1 16}]
     list [dict size $figures] [near [dict get $figures unit_c_ff] 6.951] [near [dict get $figures k1_ron_down_ohm] 1789.78] \
-        [near [dict get $figures k16_bp_down_v] 7.76796e-8] [near [dict get $figures k1_rise_ps] 55.1404]
-} {11 1 1 1 1}
+        [near [dict get $figures k16_bp_down_v] 7.76796e-8] [near [dict get $figures k1_rise_ps] 47.2669] \
+        [near [dict get $figures k1_fall_ps] 65.6538]
+} {12 1 1 1 1 1}
 
 test check-3.2 {a run that left no log fails} {
     failure {eldtrim::check::measured [case_logs rise {}] {1 16}}
@@ -191,7 +203,7 @@ test check-3.7 {a missing case log fails} {
     string match "*check_absent.out cannot be read" [failure {case_logs unit check_absent.out}]
 } 1
 
-puts "check: tolerances, 0.5 % unit, 15 % on-resistance, 25 % rise, 1 % of the supply on levels"
+puts "check: tolerances, 0.5 % unit, 3 % on-resistance, 20 % edges, 1 % of the supply on levels"
 
 test check-4.1 {unit capacitance just inside its tolerance, both ways} {
     list [verdict unit_c_ff 10.0 10.049] [verdict unit_c_ff 10.0 9.951]
@@ -202,21 +214,27 @@ test check-4.2 {unit capacitance just past its tolerance, both ways} {
 } {0 0}
 
 test check-4.3 {on-resistance just inside its tolerance, both ways} {
-    list [verdict k1_ron_up_ohm 100.0 114.99] [verdict k1_ron_up_ohm 100.0 85.01] \
-        [verdict k16_ron_down_ohm 100.0 114.99] [verdict k16_ron_down_ohm 100.0 85.01]
+    list [verdict k1_ron_up_ohm 100.0 102.99] [verdict k1_ron_up_ohm 100.0 97.01] \
+        [verdict k16_ron_down_ohm 100.0 102.99] [verdict k16_ron_down_ohm 100.0 97.01]
 } {1 1 1 1}
 
 test check-4.4 {on-resistance just past its tolerance, both ways} {
-    list [verdict k1_ron_up_ohm 100.0 115.01] [verdict k1_ron_up_ohm 100.0 84.99] \
-        [verdict k16_ron_down_ohm 100.0 115.01] [verdict k16_ron_down_ohm 100.0 84.99]
+    list [verdict k1_ron_up_ohm 100.0 103.01] [verdict k1_ron_up_ohm 100.0 96.99] \
+        [verdict k16_ron_down_ohm 100.0 103.01] [verdict k16_ron_down_ohm 100.0 96.99]
 } {0 0 0 0}
 
-test check-4.5 {rise time just inside its tolerance, both ways} {
-    list [verdict k1_rise_ps 100.0 124.99] [verdict k1_rise_ps 100.0 75.01]
-} {1 1}
+test check-4.5 {edges just inside their tolerance, both ways} {
+    list [verdict k1_rise_ps 100.0 119.99] [verdict k1_rise_ps 100.0 80.01] \
+        [verdict k1_fall_ps 100.0 119.99] [verdict k1_fall_ps 100.0 80.01]
+} {1 1 1 1}
 
-test check-4.6 {rise time just past its tolerance, both ways} {
-    list [verdict k1_rise_ps 100.0 125.01] [verdict k1_rise_ps 100.0 74.99]
+test check-4.6 {edges just past their tolerance, both ways} {
+    list [verdict k1_rise_ps 100.0 120.01] [verdict k1_rise_ps 100.0 79.99] \
+        [verdict k1_fall_ps 100.0 120.01] [verdict k1_fall_ps 100.0 79.99]
+} {0 0 0 0}
+
+test check-4.16 {swapped rise and fall of the project's k1 fail} {
+    list [verdict k1_rise_ps 43.04 65.65] [verdict k1_fall_ps 61.21 47.27]
 } {0 0}
 
 test check-4.7 {levels just inside their limits, both ways} {
@@ -306,7 +324,7 @@ set real_rows [printed_rows $real_output]
 
 test check-6.1 {the run prints every figure} {
     lsort [dict keys $real_rows]
-} {k16_bp_down_v k16_bp_up_v k16_ron_down_ohm k16_ron_up_ohm k1_bp_down_v k1_bp_up_v k1_rise_ps k1_ron_down_ohm k1_ron_up_ohm unit_c_ff}
+} {k16_bp_down_v k16_bp_up_v k16_ron_down_ohm k16_ron_up_ohm k1_bp_down_v k1_bp_up_v k1_fall_ps k1_rise_ps k1_ron_down_ohm k1_ron_up_ohm unit_c_ff}
 
 test check-6.2 {the unit capacitance passes} {
     verdicts_of unit_*
@@ -320,9 +338,9 @@ test check-6.4 {every cell sits at its rails} {
     verdicts_of *_bp_*
 } {k1_bp_up_v pass k1_bp_down_v pass k16_bp_up_v pass k16_bp_down_v pass}
 
-test check-6.5 {the k1 rise time passes} {
-    verdicts_of *_rise_*
-} {k1_rise_ps pass}
+test check-6.5 {the k1 edges pass} {
+    list [verdicts_of *_rise_*] [verdicts_of *_fall_*]
+} {{k1_rise_ps pass} {k1_fall_ps pass}}
 
 test check-6.6 {the exit code follows the rows} {
     expr {($real_code != 0) == ("FAIL" in [dict values $real_rows])}

@@ -7,6 +7,7 @@ cd $root
 lappend auto_path [file join $root eldtrim]
 package require eldtrim::model
 package require eldtrim::size
+package require eldtrim::study
 set cases [file join $root tests cases]
 set work [file join $root build tests model]
 set options [eldtrim::size::options {}]
@@ -150,6 +151,7 @@ proc table_figures {} {
     set typical [dict create tt $corner]
     set devices [dict get [eldtrim::kit::devices $typical [file join $work devices] \
         [eldtrim::size::device_parameters $options]] tt]
+    dict set devices fingers [dict get [eldtrim::kit::finger_resistance $typical [file join $work fingers]] tt]
     set coefficients [dict get [eldtrim::size::coefficients $typical] tt]
     set design [eldtrim::size::design_from_table $options spice/scpa_sizes.spice]
     set unit_c [eldtrim::handcalc::cmim [dict get $design side] $coefficients 1]
@@ -206,34 +208,26 @@ proc ideal_runs {} {
 
 # Simulate the transistor-level bare array, one run a code side by side
 proc bare_runs {} {
-    global options cases work phase codes
+    global options work phase codes
     set table [stage table]
-    set deck [eldtrim::handcalc::slurp [file join $cases model_bare_array.sp]]
     set header [eldtrim::kit::header [dict get $table corner] [dict get $options vdd]]
-    set switch [eldtrim::handcalc::slurp spice/scpa_switch.spice]
     set sizes [eldtrim::handcalc::slurp spice/scpa_sizes.spice]
-    set jobs {}
-    foreach code $codes {
-        set text [format ".param freq = %.10g\n.param load = %.10g\n.param code = %d\n.param phase = %d\n" \
-            [dict get $options freq] [dict get $options load] $code $phase]
-        lappend jobs [list [file join $work bare_$code] model_bare_array.sp \
-            [list model_bare_array.sp $deck header.spice $header scpa_switch.spice $switch \
-                scpa_sizes.spice $sizes model_bare.spice $text]]
-    }
+    set jobs [lmap code $codes {eldtrim::study::array_job [file join $work bare_$code] $header $sizes $code $phase $options}]
     puts "model: simulating the bare array at tt, codes [join $codes {, }] side by side"
     set start [clock milliseconds]
     set logs [eldtrim::kit::run_all $jobs]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set figures [dict create]
     foreach code $codes log $logs {
-        set re [eldtrim::handcalc::printed $log h1_re]
-        set im [eldtrim::handcalc::printed $log h1_im]
-        dict set figures $code [dict create amplitude [expr {hypot($re, $im)}] h1 [list $re $im] \
-            idd_pa [eldtrim::handcalc::printed $log idd_pa] idd [eldtrim::handcalc::printed $log idd]]
+        set found [eldtrim::study::array_figures $log]
+        dict set figures $code [dict create amplitude [dict get $found amplitude] \
+            h1 [list [dict get $found h1_re] [dict get $found h1_im]] \
+            idd_pa [dict get $found idd_pa] idd [dict get $found idd]]
         set analysis unknown
         regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> analysis
-        puts [format "model: code %d: h1 %+.6f %+.6f V, vdd_pa %.4f mA, vdd %.4f mA, transient %s s" $code $re $im \
-            [expr {1e3 * [dict get $figures $code idd_pa]}] [expr {1e3 * [dict get $figures $code idd]}] $analysis]
+        puts [format "model: code %d: h1 %+.6f %+.6f V, vdd_pa %.4f mA, vdd %.4f mA, transient %s s" $code \
+            [dict get $found h1_re] [dict get $found h1_im] \
+            [expr {1e3 * [dict get $found idd_pa]}] [expr {1e3 * [dict get $found idd]}] $analysis]
     }
     puts [format "model: bare-array transients took %.1f s of wall time, 6 LO cycles, one thread a run" $seconds]
     return $figures
@@ -433,11 +427,15 @@ foreach name [dict keys $ideal_cases] {
 
 puts "model: transistor-level bare array at tt, phase code $phase"
 
-# Pair the model at the sizing table's values with the bare array
+# Pair the model that eldtrim builds for the sizing table with the bare array
+# It takes each cell's resistances at its own finger widths and ramps the
+# bottom plates over the chain's derived edges.
 proc bare_case {} {
     set table [stage table]
-    set model [unit_model [dict get $::options vdd] [dict get $table design ropt] [dict get $table design inductance] \
-        [dict get $table unit_c] [dict get $table unit_rp] [dict get $table unit_rn]]
+    set model [eldtrim::size::model_of $::options [dict get $table design] [dict get $table devices] \
+        [dict get $table coefficients]]
+    puts [format "model: bare-array model with edges of %.1f ps rising and %.1f ps falling" \
+        [expr {1e12 * [dict get $model rise]}] [expr {1e12 * [dict get $model fall]}]]
     return [list [model_figures $model] [stage bare]]
 }
 

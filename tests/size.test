@@ -39,7 +39,8 @@ proc run_size {args} {
 
 set options [eldtrim::size::options {}]
 set typical {area 1.5e-15 perimeter 40e-18}
-set devices {nmos_gate_ff_um 2.0 pmos_gate_ff_um 2.0 nmos_drain_ff_um 1.0 pmos_drain_ff_um 1.0}
+set devices {nmos_gate_ff_um 2.0 pmos_gate_ff_um 2.0 nmos_drain_ff_um 1.0 pmos_drain_ff_um 1.0
+    nmos_ron_ohm_um 1000.0 pmos_ron_ohm_um 1000.0 nmos_edge_ohm_um 3000.0 pmos_edge_ohm_um 6000.0}
 puts "size: equations of eldtrim/size.tcl against hand figures"
 
 # Hand figures at R_opt = 50 ohm, 0.9 GHz, Q = 1, CJ 1.5 fF/um2, CJSW 40 aF/um:
@@ -59,14 +60,21 @@ test size-1.2 {a larger R_opt gives a smaller unit and a stepped-up load} {
     list [dict get $network side] [near [dict get $network ropt] 75.26 1e-3] [expr {[dict get $network turns] < 1}]
 } {1.7 1 1}
 
-# Switch of 16 units at 0.5/1.5 um: 8/24 um, 64 fF of gate at 2 fF/um, so the
-# second inverter takes 16 fF: 2.667/5.333 um, drawn 2.665/5.335. The first
-# takes 4 fF: 0.665/1.335 um. The NAND2 takes 1 fF at 2 fF/um with its NMOS
-# doubled: 0.25/0.25 um.
+# Predrivers at PMOS/NMOS 6000 / 3000 = 2. A unit of 0.5/1.5 um has 4 fF of
+# gate at 2 fF/um, so its second inverter takes 1 fF: 0.1667/0.3333 um,
+# drawn 0.165/0.335. The first would take 0.25 fF and stops at 0.15/0.30 um,
+# and the NAND2 stops at 0.15/0.15 um (its NMOS pair at twice 0.075 um). The
+# 16-unit cell is sixteen of these: 8/24 um (1 and 4 fingers), 2.64/5.36,
+# 2.4/4.8 and 2.4/2.4 um.
 test size-2.1 {the driver chain of a 16-unit cell at a fan-out of 4} {
     set cell [eldtrim::size::switch_cell 16 0.5 1.5 $devices 4]
     lmap name {sw_wn sw_nfn sw_wp sw_nfp pre2_wn pre2_wp pre1_wn pre1_wp nand_wn nand_wp} {dict get $cell $name}
-} {8.0 1 24.0 4 2.665 5.335 0.665 1.335 0.25 0.25}
+} {8.0 1 24.0 4 2.64 5.36 2.4 4.8 2.4 2.4}
+
+test size-2.5 {the predriver ratio follows the two edges} {
+    list [eldtrim::size::predriver_ratio $devices] \
+        [eldtrim::size::predriver_ratio [dict replace $devices pmos_edge_ohm_um 7000.0]]
+} {2.0 2.35}
 
 test size-2.2 {a small cell stops at the minimum width} {
     set cell [eldtrim::size::switch_cell 1 0.2 0.4 $devices 4]
@@ -79,12 +87,37 @@ test size-2.3 {fingers split in powers of two at most 8 um wide} {
 
 # One asserted 16-unit cell of test size-2.1 at 1 fF/um of drain:
 # vdd_pa 32 fF of switch drains; vdd 64 + 8 (switch gate, pre2 drains),
-# 16 + 2 (pre2 gates, pre1 drains) and 4 + 0.75 (pre1 gates, NAND2 drains);
-# the LO takes one NAND2 input, 1 fF.
+# 16 + 7.2 (pre2 gates, pre1 drains) and 14.4 + 7.2 (pre1 gates, NAND2
+# drains); the LO takes one NAND2 input, 9.6 fF.
 test size-2.4 {the charge that one cycle of a cell takes} {
     set charge [eldtrim::size::cell_charge [eldtrim::size::switch_cell 16 0.5 1.5 $devices 4] $devices]
-    list [near [dict get $charge vdd_pa] 32.0] [near [dict get $charge vdd] 94.75] [near [dict get $charge lo] 1.0]
+    list [near [dict get $charge vdd_pa] 32.0] [near [dict get $charge vdd] 116.8] [near [dict get $charge lo] 9.6]
 } {1 1 1}
+
+# A cell of 1 unit with a 0.25/0.25 NAND2, 0.25/0.25 and 0.5/0.5 inverters,
+# a 1/1 um switch and a 10 fF unit, at 1000 ohm um and an edge of twice
+# R C. Loads: 1.75, 2.5, 5 and 12 fF. Rising LO: the NAND2's NMOS pair
+# 2 x 14 ps, then 20, 20 and 24 ps; falling: 14, 20, 20 and 24 ps. From a
+# 30 ps LO, each output is sqrt(step^2 + (input / 2)^2): 31.765, 25.539,
+# 23.729 and 26.773 ps rising, 20.518, 22.478, 22.942 and 26.601 ps falling.
+test size-2.6 {the bottom-plate edges of a cell through its chain} {
+    set edge_devices [dict replace $devices nmos_edge_ohm_um 2000.0 pmos_edge_ohm_um 2000.0]
+    set cell {k 1 sw_wn 1.0 sw_nfn 1 sw_wp 1.0 sw_nfp 1 pre2_wn 0.5 pre2_nfn 1 pre2_wp 0.5 pre2_nfp 1
+        pre1_wn 0.25 pre1_wp 0.25 nand_wn 0.25 nand_wp 0.25}
+    lassign [eldtrim::size::cell_edges $cell $edge_devices 10e-15] rise fall switch_rise switch_fall
+    list [near $rise 26.773e-12] [near $fall 26.601e-12] [near $switch_rise 24e-12] [near $switch_fall 24e-12]
+} {1 1 1 1}
+
+# Without a finger table a matched cell is the reference scaled by k / k_ref;
+# with one in which narrow fingers conduct better per um, it comes out narrower.
+test size-2.7 {a cell matched to the 16-unit reference} {
+    set reference [eldtrim::size::switch_cell 16 0.5 1.5 $devices 4]
+    set plain [eldtrim::size::match_cell 4 $reference $devices]
+    set fingers {{0.15 500.0 500.0} {1.0 900.0 900.0} {8.0 1000.0 1000.0}}
+    set narrow [eldtrim::size::match_cell 4 $reference [dict replace $devices fingers $fingers]]
+    list [dict get $plain sw_wn] [dict get $plain sw_wp] [dict get $plain pre1_wn] \
+        [expr {[dict get $narrow sw_wn] < [dict get $plain sw_wn]}]
+} {2.0 6.0 0.6 1}
 
 # 50 fF at four times 0.9 GHz wants 884.19 ohm. 0.35 V over that is 3.96
 # times the 100 uA bias, so the mirror is 4, the tail 400 uA and the load 875 ohm.
@@ -96,17 +129,19 @@ test size-3.1 {the CML tail, mirror and load} {
 
 # At VBE 0.8 V the emitters sit at 1.15 - 0.8 = 0.35 V, the off collector at
 # 1.2 V (VCE 0.85 V), the on collector at 1.2 - 0.4 mA x 875 ohm = 0.85 V
-# (VCE 0.50 V) and the off base at 0.95 V (reverse VBE -0.60 V).
+# (VCE 0.50 V) and the off base at 0.95 V (reverse VBE -0.60 V). At the
+# crossing each device takes 200 uA at a VBE 25.865 mV x ln 2 = 17.93 mV
+# lower, so the emitters fall to 1.05 - 0.78207 = 0.26793 V.
 proc corner_figures {vbe} {
-    return [dict create npn_vbe_v $vbe rppd_ohm_um 256.0 rppd_ends_ohm 70.0]
+    return [dict create npn_vbe_v $vbe rppd_ohm_um 256.0 rppd_ends_ohm 70.0 temp 27]
 }
 test size-3.2 {the npn13G2 voltages of one corner} {
     set cml [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] [dict create tt [corner_figures 0.8]]]
     set bound [dict get $cml corners tt]
     list [near [dict get $cml rppd_length] 3.14 1e-3] [near [dict get $bound tail_v] 0.35] [near [dict get $bound vce_off] 0.85] \
         [near [dict get $bound vce_on] 0.50 2e-3] [near [dict get $bound reverse_vbe] -0.60] \
-        [dict get $cml vce_ok] [dict get $cml reverse_vbe_ok]
-} {1 1 1 1 1 1 1}
+        [near [dict get $bound tail_min_v] 0.26793] [dict get $cml vce_ok] [dict get $cml reverse_vbe_ok]
+} {1 1 1 1 1 1 1 1}
 
 test size-3.3 {VCE just inside and just past BVCEO, worst corner in both orders} {
     set inside [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] \
@@ -133,17 +168,46 @@ test size-4.1 {the summing loss and the two notches of the paper} {
 } {-1.249 31.25 41.67}
 
 # Rows that meet the targets, and one that does not
-proc row {efficiency meets} {
-    return [dict create figures [dict create eff_pct $efficiency] meets $meets]
+proc row {efficiency meets {chosen 1}} {
+    return [dict create figures [dict create eff_pct $efficiency] meets $meets chosen $chosen]
 }
 test size-5.1 {the most efficient design that meets the targets, in both orders} {
-    list [dict get [eldtrim::size::choose [list [row 30 1] [row 32 1] [row 40 0]]] figures eff_pct] \
-        [dict get [eldtrim::size::choose [list [row 40 0] [row 32 1] [row 30 1]]] figures eff_pct]
+    list [dict get [eldtrim::size::choose [list [row 30 1] [row 32 1] [row 40 0] [row 45 1 0]]] figures eff_pct] \
+        [dict get [eldtrim::size::choose [list [row 45 1 0] [row 40 0] [row 32 1] [row 30 1]]] figures eff_pct]
 } {32 32}
 
-test size-5.2 {no design that meets the targets fails} {
-    failure {eldtrim::size::choose [list [row 40 0] [row 32 0]]}
-} {no searched design meets the targets}
+test size-5.2 {no design with the chosen ratio that meets the targets fails} {
+    failure {eldtrim::size::choose [list [row 40 0] [row 32 0] [row 50 1 0]]}
+} {no searched design with the chosen ratio meets the targets}
+
+test size-5.3 {the ratio study's chosen line} {
+    eldtrim::size::read_study [file join $cases size_study.md]
+} {ratio 4 ropt 60.013 wn 0.46 worst_inl 0.4 worst_dnl 0.05}
+
+foreach {number name message} {
+    4 size_study_absent.md {*size_study_absent.md cannot be read}
+    5 size_study_none.md {*size_study_none.md does not hold exactly one chosen line of the ratio study}
+    6 size_study_twice.md {*size_study_twice.md does not hold exactly one chosen line of the ratio study}
+    7 size_study_garbled.md {study R_opt is not a number: 'sixty'}
+} {
+    test size-5.$number "a bad ratio study fails: $name" {
+        string match $message [failure {eldtrim::size::read_study [file join $cases $name]}]
+    } 1
+}
+
+test size-5.8 {a study run at another design point fails, just past the R_opt step} {
+    set study {ratio 4 ropt 60.013 wn 0.46 worst_inl 0.4 worst_dnl 0.05}
+    list [failure {eldtrim::size::check_study $study {ropt 60.022 wn 0.46} $options}] \
+        [string match "the ratio study was run at R_opt 60.01 ohm*" \
+            [failure {eldtrim::size::check_study $study {ropt 60.024 wn 0.46} $options}]] \
+        [string match "the ratio study was run at*" \
+            [failure {eldtrim::size::check_study $study {ropt 60.013 wn 0.465} $options}]]
+} {{no error} 1 1}
+
+test size-5.9 {a study whose INL misses the target fails, just past it} {
+    list [failure {eldtrim::size::check_study {ropt 60 wn 0.46 worst_inl 0.6} {ropt 60 wn 0.46} $options}] \
+        [failure {eldtrim::size::check_study {ropt 60 wn 0.46 worst_inl 0.601} {ropt 60 wn 0.46} $options}]
+} {{no error} {the ratio study's worst INL of 0.601 LSB misses the 0.60 LSB target}}
 
 test size-6.1 {the defaults parse} {
     list [dict get $options vdd] [dict get $options split] [dict get $options ropt]
@@ -162,6 +226,8 @@ foreach {number flag value message} {
     11 --bits 9 {--split 4+4 does not add up to --bits 9}
     12 --ropt -50 {--ropt must be above zero, not -50}
     13 --colour red {unknown option '--colour'}
+    15 --ratio steep {--ratio must be study, equal or a number above zero, not 'steep'}
+    16 --ratio -4 {--ratio must be study, equal or a number above zero, not '-4'}
 } {
     test size-6.$number "bad input $flag $value fails" {
         failure {eldtrim::size::options [list $flag $value]}
@@ -184,7 +250,7 @@ test size-7.1 {bad input stops the command line with an exit code and writes not
 test size-7.2 {an R_opt that cannot reach the Pout target stops and writes nothing} {
     lassign [run_size --ropt 200] code last written
     list $code $last $written
-} {1 {eldtrim size: no searched design meets the targets} 0}
+} {1 {eldtrim size: no searched design with the chosen ratio meets the targets} 0}
 
 test size-8.1 {the corners of the specification} {
     set corners [eldtrim::kit::corners signoff/scpa.limits.toml]

@@ -1,4 +1,4 @@
-Bottom-plate rise of the k1 switch cell into one unit
+Bottom-plate edges of the k1 switch cell into one unit
 .include header.spice
 .include scpa_switch.spice
 .include scpa_unit.spice
@@ -29,25 +29,30 @@ set supply = "$&supply"
 let lo_wave = @vlo[pulse]
 let period = lo_wave[6]
 let start = period
-let stop = 1.5 * period
+let middle = 1.5 * period
+let stop = 2 * period
 let low_threshold = 0.1 * $supply
 let high_threshold = 0.9 * $supply
 set start = "$&start"
+set middle = "$&middle"
 set stop = "$&stop"
 set low_threshold = "$&low_threshold"
 set high_threshold = "$&high_threshold"
 
-* Run one and a half LO periods, through the second rise
+* Run two LO periods, through the second rise and fall
 tran 0.2p $stop 0 0.2p
 
-* Measure the bottom plate and the switch gate on the second rise
+* Measure the bottom plate on the second rise and fall, and the switch gate
 meas tran rise_s trig v(bp) val=$low_threshold rise=1 td=$start targ v(bp) val=$high_threshold rise=1 td=$start
+meas tran fall_s trig v(bp) val=$high_threshold fall=1 td=$middle targ v(bp) val=$low_threshold fall=1 td=$middle
 meas tran gate_fall_s trig v(xdut.x1.g) val=$high_threshold fall=1 td=$start targ v(xdut.x1.g) val=$low_threshold fall=1 td=$start
 
 * Print the figures
 let rise = rise_s * 1e12
+let fall = fall_s * 1e12
 let gate_fall = gate_fall_s * 1e12
 echo "rise_ps = $&rise"
+echo "fall_ps = $&fall"
 echo "gate_fall_ps = $&gate_fall"
 .endc
 .end

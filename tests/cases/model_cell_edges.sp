@@ -8,8 +8,9 @@ vdd_source vdd 0 {vdd}
 vpa_source vdd_pa 0 {vdd}
 vdata d 0 {vdd}
 
-* LO sine between 0 and vdd
-vla la 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 0)
+* LO as the converter's CMOS output, with 30 ps edges
+.param edge = 30p
+vla la 0 pulse(0 {vdd} 0 {edge} {edge} {0.5 / freq - edge} {1 / freq})
 
 * Each cell drives its own units, top plates at AC ground
 xk1 la d bp1 vdd vdd_pa 0 scpa_switch_chain

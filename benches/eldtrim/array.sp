@@ -1,7 +1,7 @@
-Transistor-level bare SCPA array
+Transistor-level SCPA array at schematic level
 .include header.spice
 .include scpa_switch.spice
-.include model_bare.spice
+.include array_run.spice
 
 * Switch chain and units of a cell of k units
 .subckt cell_k1 lo d top vdd vdd_pa vss
@@ -93,12 +93,15 @@ vth12 th12 0 {floor(code / 16) > 12 ? vdd : 0}
 vth13 th13 0 {floor(code / 16) > 13 ? vdd : 0}
 vth14 th14 0 {floor(code / 16) > 14 ? vdd : 0}
 
-* LO sines of phases A and B and their complements, at their steady phase from t = 0
-.param lag = {360 * phase / 512}
-vla la 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 0)
-vlan lan 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 180)
-vlb lb 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 {-lag})
-vlbn lbn 0 sin({vdd / 2} {vdd / 2} {freq} 0 0 {180 - lag})
+* LO of phases A and B and their complements, at their steady phase from t = 0
+* The LO stands for the converter's CMOS output, with 30 ps edges. A sine
+* into the NAND2 would move the duty cycle with the gate's threshold.
+.param edge = 30p
+.param delay = {phase / 512 / freq}
+vla la 0 pulse(0 {vdd} 0 {edge} {edge} {0.5 / freq - edge} {1 / freq})
+vlan lan 0 pulse({vdd} 0 0 {edge} {edge} {0.5 / freq - edge} {1 / freq})
+vlb lb 0 pulse(0 {vdd} {delay} {edge} {edge} {0.5 / freq - edge} {1 / freq})
+vlbn lbn 0 pulse({vdd} 0 {delay} {edge} {edge} {0.5 / freq - edge} {1 / freq})
 
 * Phases A and B on both sides, top plates tied a side
 xap la top_p vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array

@@ -1,0 +1,1 @@
+# PMOS ratio study without its chosen line
