@@ -19,7 +19,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - The bare prototype array reads INL +1.72 LSB at code 127 with ideal capacitors, while its static weights are exact, so a loop built on weights alone reads zero.
      - blocks inl_carry, blinds inl
      - The bow comes from unequal PMOS and NMOS on-resistance. Sizing balances the two and trades width and R_opt against current, and the behavioural model carries each switch's on-resistance.
-     - Not built yet (``release1:eldtrim:sizing``, ``release1:eldtrim:behavioural-model``, ``release1:bench:carry``). The slice bench prints both on-resistances now.
+     - ``eldtrim size`` and its behavioural model carry each switch's on-resistance. The model's first-order bow does not hold at 60 degrees (third review below), so the PMOS/NMOS ratio comes from the transistor-level study in ``doc/ratio_study.md``. The carry bench is not built yet (``release1:bench:carry``).
    * - With both LO inputs static, the N arrays never switch, so each data line steps both phases together and a scaled capacitor in one phase reads as a perfect cancel.
      - blocks hd3_mc, dnl_mc, inl_mc
      - The weights are read with the two phases at opposite static LO levels, then swapped.
@@ -73,11 +73,11 @@ Two cases were found by reading the plan and the specification, and each was the
    * - Resistance in vdd_pa and vss makes the amplitude fall with the square of the code. C-only extraction removes it, and a model of capacitances and switch resistances alone cannot see it. In ``benches/review/rail_resistance.sp`` (ideal switches of equal on-resistance, R_opt 100 ohm, 1 ohm a rail) the fundamental is 0.3703 V at code 127 against 0.7417 V at 255, so INL at code 127 is +0.31 LSB, and the full-code amplitude falls 0.97 %. That is a third of the case's estimate of 0.9 LSB, but the bend is real and grows with the rail resistance. The full-code drop agrees with a hand calculation, in which the 1 ohm rail adds to the 2 ohm switch resistance in each half cycle (100/103 against 100/102, -0.97 %).
      - degrades inl margin, blinds inl
      - Every cell is extracted with wire resistance (``parasitics = "rc"`` in ``signoff/scpa.toml``), and C-only extraction is no longer a lever of the CI budget. The behavioural model carries the rail resistance, and any extraction shortcut must agree with the RC netlist in carry INL and DNL.
-     - The central cells pass pex with resistance on every CI run. The array, the model and the carry agreement are not built yet (``release1:cell:array``, ``release1:eldtrim:behavioural-model``, ``release1:bench:carry``).
+     - The central cells pass pex with resistance on every CI run. The model takes rail resistances. The array, and the model's rail resistance from its RC netlist and its carry agreement, are not built yet (``release1:cell:array``, ``release1:bench:linearity``, ``release1:bench:carry``).
    * - The plan lets the output network transform the load with its topology open. In ``benches/review/network_filtering.sp`` (R_opt 100 ohm, Q = 1, a 50 degree phase setting) the series resonance alone gives HD3 of -29.5 dBc and fails the hd3 row, while the same block with an L match to 50 ohm (shunt C of 100 ohm, series L of 50 ohm) gives -42.1 dBc and passes. The first figure agrees with a hand calculation: the square wave's third harmonic is -9.5 dB, the network takes 9.1 dB more (its impedance at 3 f is 2.85 R_opt), and the 50 degree setting cancels a further 10.9 dB (cos 75 / cos 25), so -29.5 dBc.
      - false margin on hd3
      - Every bench and the model use one network: the Q = 1 series resonance, then an ideal frequency-independent transformer from 2 x R_opt to the 100 ohm differential load, with no further reactive filtering.
-     - Not built yet (``release1:bench:rf``, ``release1:eldtrim:behavioural-model``).
+     - The behavioural model drives this network (``eldtrim/model.tcl``). The benches and the one network file that the model must read are not built yet (``release1:bench:rf``).
 
 Changes to the plan
 -------------------
@@ -101,7 +101,7 @@ The review of these changes ran a generated stand-in of the full block at schema
    * - At full code the starting sizes (switch NMOS 0.5 um and PMOS 4 um a unit) draw 24.0 mA at tt and 24.5 mA at ff in switches, predrivers and gating (runs tt255_split, ff255_split), against 19 mA in the plan's current budget. With the plan's other lines (LO distribution, CML buffers, converters, bias) the total is about 31 mA, over the 30 mA idd row, and efficiency falls to 14 to 15 %, at or below the 15 % stretch row. The extra inverter costs only 0.7 mA of this (run tt255_chain1).
      - blocks idd
      - None in this release, whose sizes are the plan's starting point. The slice bench shows why the current is high: at tt the pull-up reads 33.7 ohm and the pull-down 85.5 ohm, so a PMOS/NMOS ratio of 8 makes the pull-up 2.5 times stronger than the pull-down at small drain voltage, and the switch PMOS is 89 % of the gate width that the predriver drives. Equation sizing must trade the ratio and width against the bow and the current, and check idd at fast_cold with the LO path before the array is drawn.
-     - Not built yet (``release1:eldtrim:sizing``, the idd row under ``scpa:spec:*``). The slice's on-resistances are printed by every sign-off run.
+     - ``eldtrim size`` now sizes the block at PMOS/NMOS 4 for 23.4 mA in all at tt and at fast_cold (model), and the transistor-level array of the ratio study draws 19.9 mA at tt and 20.1 mA at fast_cold in switches and predrivers (``doc/ratio_study.md``). The idd row stays under ``scpa:spec:*`` until the rf bench exists.
    * - With RC stand-in parasitics the same transient took 1.27 to 1.59 times the CPU time of C-only (runs time2_conly, time2_rc1 to time2_rc6), which puts the rf and carry benches at 130 to 154 core-minutes against the 120 of the plan's CI budget. The extraction of the flattened array was not timed.
      - cost
      - RC stays on every cell, which costs little here: the whole sign-off run of the central cells takes 8 s on this machine. The budget of the array is redone from a timed extracted transient when the array is drawn. The review's own runs show the time step as the larger lever (27.4 s at a 5 ps step limit against 112.4 s at 1 ps, run time3_rc1 against time2_rc1), although HD3 moved from -50.25 to -47.66 dBc, so a step limit is checked against the -50 dBc floor before it is used. A shortcut for the rf and linearity benches, such as C-only with lumped rail resistance taken from the RC netlist, may stand only where the carry INL and DNL agree with the full RC run.
@@ -109,8 +109,59 @@ The review of these changes ran a generated stand-in of the full block at schema
    * - At these sizes the rail resistance works against the switch bow, about +0.2 LSB an ohm: INL at code 127 at ss reads -0.48 LSB with no rail resistance and -0.37 LSB at 0.5 ohm (runs ss_127, ss_r0.5_127), so C-only extraction was pessimistic here. The operating-point weights cannot see the rail resistance (116 nA from vdd_pa with a static LO), and the 0.2 LSB agreement between model and carry bench cannot tell a model with rail resistance from one without below about 0.8 ohm. Magic's RC netlist has no temperature coefficient, while the metals have about 3400 to 3800 ppm/K, so the wiring resistance is 1.34 times higher at 125 C than extracted.
      - false margin, small
      - The model takes its rail resistance from the RC netlist, not from the operating points, and is held to the transistor level also near code 147, where the rail bow peaks. The temperature error is about 0.03 LSB at 0.5 ohm, and a bench of the array scales its wiring resistance to the corner's temperature where it matters. The slice is not affected in any figure it prints (its wiring adds about 2 ohm to 33.7 ohm).
-     - Not built yet (``release1:eldtrim:behavioural-model``, ``release1:bench:carry``).
+     - The model takes rail resistances (``rail_vdd``, ``rail_vss`` in ``eldtrim/model.tcl``). Reading them from the RC netlist and the agreement near code 147 are not built yet (``release1:bench:linearity``, ``release1:bench:carry``).
    * - Under the stated network a 3-cycle transient fails the plan's own settling check of 0.1 % in the fundamental between the last two cycles: 0.12 % in an ideal linear network (run lin_settle), and 0.40, 0.62 and 0.89 % at tt, ss and ff at transistor level (runs tt255_open8, ss255_open8, ff_255). Four cycles pass at 0.04, 0.08 and 0.015 %, with ss near the edge.
      - cost, blocks the rf bench as planned
      - The rf and carry benches run at least 5 LO cycles and count them in the budget, or start from the steady state. The settling check stays as the plan states it.
      - Not built yet (``release1:bench:rf``, ``release1:bench:carry``).
+
+Review of the first sizing
+--------------------------
+
+``eldtrim size`` first sized the switch for equal small-signal on-resistance (PMOS/NMOS 2.98) at R_opt 50 ohm with a unit time constant of 1 % of the LO period, and sized each cell's driver chain at a fan-out of 4 from its own switch. A fresh reviewer got the specification, the plan and that change, and tried to break it in short schematic-level runs of its own (4 arrays with the on and off thermometer cells merged, ideal rails, LO through a 2/4 um inverter). Its decks were not kept in the project, so its figures are named by its runs. The project's own runs found three more cases: ``eldtrim check-sizes``, ``tests/model.test`` and the ratio study. The sizing was changed for every case (next section), and the figures after the change come from the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Equal small-signal on-resistance leaves a large bow at 60 degrees. The model read INL 0.000 LSB at code 127, while the reviewer's transistor-level array read +0.85 and +1.22 LSB at codes 127 and 128 at tt and +1.16 and +1.66 LSB at slow_hot (runs inl_*), and about the same at the calibrated codes (runs c80_*, c82_*). With the phases aligned the bow nearly went (+0.15 LSB at 128, run al_tt_*), and a PMOS/NMOS ratio of 6 took it to +0.06 LSB (run r6_*). Stronger predrivers and slower LO edges did not move it.
+     - blocks inl_carry, breaks the model agreement
+     - The ratio is taken from ``tclsh eldtrim/eldtrim.tcl study-ratio``, which runs the project's transistor-level array (``benches/eldtrim/array.sp``) at codes 127, 128 and 255 at every corner and keeps the smallest ratio within 0.6 LSB of INL and 0.25 LSB of DNL. At R_opt 60 ohm that is 4: worst INL +0.51 LSB at code 128 at slow_hot, +0.32 LSB at tt (``doc/ratio_study.md``). The first-order model does not follow this bow, and no fix is made to it in this release.
+     - ``doc/ratio_study.md``; ``size`` fails when the study was run at another design point or misses 0.6 LSB (``tests/size.test``). The model's miss is ``model-6.2`` in ``tests/known_misses``, and ``release1:bench:carry`` carries the agreement.
+   * - Each chain sized at fan-out 4 from its own switch left the 1, 2 and 4-unit chains above the minimum width only in their last stages, so they switched early. The reviewer's array at code 127 put k1 89 ps and k2 65 ps ahead of the 16-unit cells (run skew_tt), and the project's own bare array read DNL about 1.4 LSB at code 128 at tt (``tests/model.test`` on the first sizing).
+     - blocks dnl_carry at slow_hot
+     - The 16-unit cell is now sixteen unit chains, and every smaller cell is sized device by device for the 16-unit cell's time constant at each of its nodes, at its own finger widths. The derived edges of all cells now lie within 1 ps of each other, except k1's rise (43 ps against 50 ps). The simulated cells still sit up to 17 ps apart (k2 and k4 late), because the finger table matches the devices' strength at full gate drive and not their thresholds. That costs about 0.014 LSB of DNL, and the ratio study reads DNL at 128 of 0.02 to 0.04 LSB.
+     - ``model-6.4`` in ``tests/model.test`` (a listed miss at its 10 ps limit), and the DNL column of ``doc/ratio_study.md``.
+   * - The kit's on-resistance a um depends on the finger width (tt NMOS 435 ohm um at 0.15 um, 728 at 0.3 um, 604 at 8 um), so the 2 um figure left the k1 pull-down 14 to 22 % weaker than its pull-up and the equal-resistance ratio of the 16-unit cells at 3.3 rather than 2.98 (reviewer's runs ron_*, and ``check-sizes`` on the first sizing: 1790 against 1564 ohm). The resistance also rises with the drain voltage, 1.5 times for the NMOS at 0.3 V.
+     - degrades the sizing and the model agreement
+     - ``eldtrim size`` simulates the on-resistance of one finger at seven widths at every corner and takes each device at its own finger width. ``check-sizes`` compares every switch cell in both states within 3 % (k1 -0.07 and +0.57 %, k16 -0.03 and +0.09 % at tt). The rise with drain voltage is a large-signal effect that the model does not carry.
+     - ``tests/check.test``; the large-signal part under ``model-6.2``.
+   * - The CML tail headroom was quoted at the input's peak. At the zero crossing both devices take half the tail, and the tail node sits 78 to 82 mV lower: 0.284, 0.381 and 0.222 V at tt, slow_hot and fast_cold with a mirror that the reviewer guessed (run cml_*).
+     - degrades the LO path's own headroom goal
+     - ``size`` now bounds the pair at the crossing too, with VBE lower by VT ln 2: the tail node falls to 0.277, 0.373 and 0.216 V. The tail device is not sized in this release.
+     - ``tests/size.test`` (size-3.2); the tail mirror under ``release1:cell:cml-buffer``.
+   * - The k1 bottom plate rose in 55.1 ps against 28.9 ps from 2.2 R C of the small-signal on-resistance (``check-sizes`` on the first sizing, +91 %). The switch PMOS is in saturation for most of the swing (45.4 ps with its gate driven by a step), and the predriver adds the rest.
+     - blinds the sizing's edge bound
+     - Each device's edge is now the integral of dV / I over 10 to 90 % of the swing at full gate drive, and each stage's output edge combines its own step edge with half its input edge in quadrature, from the converter's 30 ps LO edge. ``check-sizes`` compares the k1 rise and fall within 20 % (43.0 against 47.3 ps and 61.2 against 65.7 ps at tt).
+     - ``tests/check.test``
+   * - With ideal edges the model read 1.8 to 3.3 % more amplitude than the transistor-level array, and a sine LO into the NAND2 stretched the bottom plates' high time to 54 % of the period (``tests/model.test`` on the first sizing).
+     - degrades the model agreement
+     - The model ramps the bottom plates over the chain's derived edges, and the array runs its LO as 30 ps CMOS edges, as the converter gives them. The model now reads 0.27 % more at codes 127 and 128 and 0.68 % more at 255, against a 0.5 % limit.
+     - ``model-6.1`` in ``tests/model.test`` (a listed miss at code 255).
+   * - Against the ideal-switch array in ngspice with 0.5 ohm on each rail, the model reads INL at code 127 of +0.352 LSB against +0.286 LSB (the sized unit resistances, phase code 85), and with the PMOS also at half width +1.405 against +1.278 LSB. Without rails it holds within 0.016 LSB, and its rail term is first order in the load current only.
+     - degrades the model agreement once rails are read from the RC netlist
+     - None in this release. The rail's share of the charge that moves at each edge shifts phase A's and B's edges differently, which a first-order Thevenin equivalent leaves out.
+     - ``model-4.2``, ``model-5.1`` and ``model-5.2`` in ``tests/known_misses``, and ``release1:bench:linearity``.
+
+The reviewer also found consistent: the sizing arithmetic, Pout of 8.6 to 8.9 dBm at the calibrated codes, HD3 after calibration of -60.5, -57.6 and -71.2 dBc at tt, slow_hot and fast_cold with a two-run phasor fit that landed on the same codes, a summing loss of 1.27 to 1.29 dB, an array current of 16.4 mA at tt with the short-circuit current in it, a duty cycle of 51.7 to 54.2 % shared by both sides (H2 at -74 dBc or lower), settling within 0.1 dB and 0.001 % in 4 cycles, and forward VBE of at least 0.50 V on the CML pair's off device. It did not check extracted parasitics, rail IR, mismatch or the converter.
+
+Changes to the plan from the sizing
+-----------------------------------
+
+4. The PMOS/NMOS ratio of the switch is taken from the transistor-level ratio study of the carry codes at every corner, not from equal on-resistance. The behavioural model still serves the search over R_opt and switch width, for Pout, current and edges.
+5. Every cell switches with the 16-unit cell. The 16-unit cell is sixteen unit chains, and the smaller cells are matched to it node by node at their own finger widths.
+6. The behavioural model ramps the bottom plates over the chain's derived edges, and takes its supply charge from the same loop with stepped plates.

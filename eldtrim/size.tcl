@@ -192,6 +192,23 @@ proc ::eldtrim::size::device_edge {devices kind width count load} {
     return [expr {[dict get $devices ${kind}_edge_ohm_um] / [dict get $devices ${kind}_ron_ohm_um] * $ohm * $load}]
 }
 
+# Loads of a cell's nodes, F: NAND2 output, first inverter output, switch
+# gate, the switch drains on the bottom plate, and the NAND2's LO input
+proc ::eldtrim::size::node_loads {cell devices} {
+    set gate_n [dict get $devices nmos_gate_ff_um]
+    set gate_p [dict get $devices pmos_gate_ff_um]
+    set drain_n [dict get $devices nmos_drain_ff_um]
+    set drain_p [dict get $devices pmos_drain_ff_um]
+    dict with cell {}
+    set f 1e-15
+    return [dict create \
+        nand [expr {$f * ($pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p)}] \
+        pre1 [expr {$f * ($pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p)}] \
+        pre2 [expr {$f * ($sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p)}] \
+        drains [expr {$f * ($sw_wn * $drain_n + $sw_wp * $drain_p)}] \
+        lo [expr {$f * ($nand_wn * $gate_n + $nand_wp * $gate_p)}]]
+}
+
 # Bottom-plate edges of a cell into its own units, s
 # Each stage's output edge is its step edge combined with half its input
 # edge in quadrature, from the converter's LO edge onwards. The NAND2's
@@ -199,18 +216,12 @@ proc ::eldtrim::size::device_edge {devices kind width count load} {
 # the whole chain, then of the switch alone with its gate as a step.
 proc ::eldtrim::size::cell_edges {cell devices unit_c} {
     variable lo_edge
-    set f 1e-15
-    set gate_n [dict get $devices nmos_gate_ff_um]
-    set gate_p [dict get $devices pmos_gate_ff_um]
-    set drain_n [dict get $devices nmos_drain_ff_um]
-    set drain_p [dict get $devices pmos_drain_ff_um]
+    set loads [node_loads $cell $devices]
+    set node_nb [dict get $loads nand]
+    set node_p1 [dict get $loads pre1]
+    set node_g [dict get $loads pre2]
+    set node_bp [expr {[dict get $cell k] * $unit_c + [dict get $loads drains]}]
     dict with cell {}
-
-    # Loads of the NAND2 output, both inverter outputs and the bottom plate
-    set node_nb [expr {$f * ($pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p)}]
-    set node_p1 [expr {$f * ($pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p)}]
-    set node_g [expr {$f * ($sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p)}]
-    set node_bp [expr {$k * $unit_c + $f * ($sw_wn * $drain_n + $sw_wp * $drain_p)}]
 
     # LO rising: NAND2 falls, first inverter rises, gate falls, plate rises
     set steps_rise [list [expr {2.0 * [device_edge $devices nmos $nand_wn 1 $node_nb]}] \
@@ -284,19 +295,6 @@ proc ::eldtrim::size::switch_cell {k wn wp devices fanout {balance 0}} {
     return $cell
 }
 
-# Load of each node of a cell's chain, F: NAND2 output, first inverter, switch gate
-proc ::eldtrim::size::node_loads {cell devices} {
-    set gate_n [dict get $devices nmos_gate_ff_um]
-    set gate_p [dict get $devices pmos_gate_ff_um]
-    set drain_n [dict get $devices nmos_drain_ff_um]
-    set drain_p [dict get $devices pmos_drain_ff_um]
-    dict with cell {}
-    return [dict create \
-        nand [expr {1e-15 * ($pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p)}] \
-        pre1 [expr {1e-15 * ($pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p)}] \
-        pre2 [expr {1e-15 * ($sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p)}]]
-}
-
 # Size a cell of k units to switch with the reference cell
 # The switch devices get k / k_ref of the reference's conductance, taken at
 # their own finger width, so that every unit sees the same on-resistance.
@@ -344,21 +342,11 @@ proc ::eldtrim::size::match_cell {k reference devices} {
 # Charge in fF that one cycle of an asserted cell takes from vdd_pa and vdd,
 # and that the LO line takes at its NAND2 input
 proc ::eldtrim::size::cell_charge {cell devices} {
-    set gate_n [dict get $devices nmos_gate_ff_um]
-    set gate_p [dict get $devices pmos_gate_ff_um]
-    set drain_n [dict get $devices nmos_drain_ff_um]
-    set drain_p [dict get $devices pmos_drain_ff_um]
-    dict with cell {}
+    set loads [dict map {node load} [node_loads $cell $devices] {expr {$load * 1e15}}]
 
-    # Bottom-plate drains swing on vdd_pa
-    set switch [expr {$sw_wn * $drain_n + $sw_wp * $drain_p}]
-
-    # Every inner node swings once a cycle on vdd
-    set node_g [expr {$sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p}]
-    set node_p1 [expr {$pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p}]
-    set node_nb [expr {$pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p}]
-    set lo [expr {$nand_wn * $gate_n + $nand_wp * $gate_p}]
-    return [dict create vdd_pa $switch vdd [expr {$node_g + $node_p1 + $node_nb}] lo $lo]
+    # Bottom-plate drains swing on vdd_pa, every inner node once a cycle on vdd
+    return [dict create vdd_pa [dict get $loads drains] \
+        vdd [expr {[dict get $loads nand] + [dict get $loads pre1] + [dict get $loads pre2]}] lo [dict get $loads lo]]
 }
 
 # Slowest edges of any cell of a design: chain rise and fall, switch rise and fall
@@ -774,7 +762,7 @@ proc ::eldtrim::size::main {arguments} {
         [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp]}] \
         [expr {[dict get $typical nmos_ron_ohm_um] / [dict get $design wn] * [dict get $design unit_c] * 1e12}] \
         [expr {[dict get $typical pmos_ron_ohm_um] / [dict get $design wp] * [dict get $design unit_c] * 1e12}]]
-    puts "size: switch cells, k times the unit chain, fan-out [dict get $options fanout], predriver PMOS/NMOS [predriver_ratio $typical] (um, fingers; ohm and ps at tt)"
+    puts "size: switch cells, the 16-unit cell sixteen unit chains at fan-out [dict get $options fanout], the others matched to it, predriver PMOS/NMOS [predriver_ratio $typical] (um, fingers; ohm and ps at tt)"
     foreach k $cell_units {
         set cell [dict get $design cells $k]
         lassign [cell_resistance $cell $typical] rp rn

@@ -2,18 +2,55 @@
 
 eldtrim sizes, simulates and calibrates switched-capacitor RF power DACs on IHP SG13G2. It is proved on one block, the harmonic-rejecting SCPA sub-array of the I/Q RF power DAC in "A 65nm CMOS I/Q RF Power DAC with 24 - 42dB 3rd Harmonic Cancellation and up to 18dB Mixed-Signal Filtering" (Circuit Implementation), redrawn at 1.2 V. Two SCPA arrays take the same 8-bit amplitude code with LO phases 60 degrees apart and share their top plates, so the third harmonic cancels at the output while the fundamental loses 1.25 dB.
 
-This release holds the central cells of the array, each drawn by a Magic Tcl generator, extracted with wire resistance and capacitance, and simulated by its bench on the extracted netlist. The sub-array itself, its LO path and its benches against the specification are not built yet, and `signoff/pending` lists each missing part.
+This release holds the sizing of the block and the central cells of the array. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each cell is drawn by a Magic Tcl generator, extracted with wire resistance and capacitance, and simulated by its bench on the extracted netlist. The sub-array itself, its LO path and its benches against the specification are not built yet, and `signoff/pending` lists each missing part.
 
 ## Set-up
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), Magic, KLayout, ngspice, tclsh 8.6 with tcltest, make, and the sign-off command `signoff`, which judges the project and is not part of it.
 
 ```
-make        # builds every netlist and layout from source into build/ and prints a summary
+make        # sizes the block, builds every netlist and layout from source into build/ and prints a summary
 make test   # runs the tests
 ```
 
 `signoff run signoff/scpa.toml` then runs the kit's DRC, LVS and extraction on every cell and every bench at every corner. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`, and `.ci/run` prints that list on every run.
+
+## Sizing
+
+`tclsh eldtrim/eldtrim.tcl size` runs first in `make`. It simulates the kit's device figures at the three corners of the specification (on-resistance a um of one finger at seven finger widths, switching gate and drain charge, the 10 to 90 % edge of each device at full gate drive, the npn13G2 VBE and the rppd sheet), and then sizes the block with equations:
+
+| quantity | equation |
+|---|---|
+| capacitance a side | C = 1 / (2 pi f Q R_opt), 510 units, the MIM side from CJ s^2 + 4 CJSW s, rounded to 0.01 um, with R_opt following the drawn C |
+| series inductance, transformer | L = 1 / ((2 pi f)^2 C), turns sqrt(100 ohm / (2 R_opt)) |
+| switch NMOS a unit | on-resistance times unit capacitance at a stated fraction of the LO period |
+| driver chain | the 16-unit cell is sixteen unit chains at a fan-out of 4 in gate charge, predriver PMOS/NMOS for equal edges; every smaller cell is matched to it stage by stage at its own finger widths |
+| CML buffer | load for a pole at 4 f into 50 fF, tail for a 0.35 V swing, mirror from the 100 uA ibias, VCE and reverse VBE at the input's peak and zero crossing |
+
+The behavioural model (`eldtrim/model.tcl`) replaces each side of the array with its Thevenin equivalent and solves the loop of the stated network exactly between the bottom-plate edges, which it ramps over the chain's derived edges. It gives the complex H1 and H3 of the load voltage for any amplitude and phase code, 256 codes in about 0.2 s. `size` searches R_opt, switch width and PMOS/NMOS ratio with it, and keeps the design of highest efficiency that reaches 6.5 dBm and 27 mA at tt with a switch edge within 4 % of the period. The model's first-order bow does not hold at 60 degrees, so the PMOS/NMOS ratio comes from `tclsh eldtrim/eldtrim.tcl study-ratio`, which runs the transistor-level array (`benches/eldtrim/array.sp`) at codes 127, 128 and 255 at every corner and writes `doc/ratio_study.md`. `size` fails when the study was run at another design point or misses 0.6 LSB. The study takes about 7 minutes on 8 cores and runs outside CI.
+
+The chosen design, from `make` and the study in `doc/ratio_study.md`:
+
+| figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| R_opt a side (ohm) | 60.01 | | |
+| unit, MIM side (um) | 1.91 (5.78 fF) | | |
+| capacitance and inductance a side | 2.947 pF, 10.61 nH | | |
+| switch a unit, NMOS / PMOS (um) | 0.46 / 1.84 | | |
+| Pout, model (dBm) | 8.24 | 8.07 | 8.28 |
+| Pout, transistor-level array (dBm) | 8.19 | 8.00 | 8.25 |
+| INL at 127 / 128, transistor-level (LSB) | +0.28 / +0.32 | +0.47 / +0.51 | -0.03 / -0.01 |
+| DNL at 128, transistor-level (LSB) | +0.03 | +0.04 | +0.02 |
+| switches and predrivers, model (mA) | 19.6 | 19.7 | 19.6 |
+| switches and predrivers, transistor-level (mA) | 19.9 | 19.6 | 20.1 |
+| total with the LO path budget, model (mA) | 23.4 | 23.4 | 23.4 |
+| CML tail node, peak / zero crossing (V) | 0.36 / 0.28 | 0.45 / 0.37 | 0.30 / 0.22 |
+
+The paper's two figures are recomputed as well: the 60 degree summing loss 20 log10(cos 30) = -1.249 dB, and the two-tap notches fs / (2N) = 31.25 MHz and 41.67 MHz at 500 MS/s. Bad input (a supply, load, frequency or Q at or below zero, a value that is not a number, an unknown option, bits that do not split 4 + 4) stops `size` with a message and exit code 1 before anything is written.
+
+`tclsh eldtrim/eldtrim.tcl check-sizes` runs the project's own netlists at tt and compares the derived figures with simulation: the unit capacitance by an AC run within 0.5 %, each switch cell's on-resistance in both states by operating points within 3 %, and the k1 cell's bottom-plate rise and fall into one unit within 20 %. The CML buffer has no netlist yet, so its figures are not compared.
+
+`make test` holds the model against two simulations of the sized array at tt (`tests/model.test`). Against an ideal-switch array in ngspice with the same unit resistances it agrees within 0.02 % in amplitude and 0.016 LSB in INL at code 127 (-0.367 against -0.351 LSB). With 0.5 ohm on each rail it reads +0.352 LSB against +0.286 LSB, because its first-order rail term leaves out the rail's share of the edges. Against the transistor-level array it reads 0.27 % more amplitude at codes 127 and 128 and 0.68 % more at 255, within 1.3 % in current, but INL at 127 of -0.23 LSB where the array reads +0.28 LSB. `tests/known_misses` lists the cases that miss their limits.
 
 ## Cells
 
@@ -24,7 +61,7 @@ make test   # runs the tests
 | scpa_switch_k1, scpa_switch_k16 | NAND2 gating of the LO with the data line, a two-inverter predriver and the switch inverter on vdd_pa, for 1 and 16 units | lo, d, bp, vdd, vdd_pa, vss |
 | scpa_slice16 | scpa_switch_k16 driving 4 x 4 units, with 12 dummies on three sides | lo, d, bp, top, vdd, vdd_pa, vss |
 
-The predriver has two inverters, so a cell whose data line is low holds its bottom plate at vss and stays in the capacitive divider. Every size is in `spice/scpa_sizes.spice`, which the netlists include and the layout generators read through `eldtrim/sizes.tcl`. The unit is 1.70 um square (4.6 fF with its perimeter), and the switch has NMOS 0.5 um and PMOS 4 um a unit at L = 0.13 um.
+The predriver has two inverters, so a cell whose data line is low holds its bottom plate at vss and stays in the capacitive divider. Every size is in `spice/scpa_sizes.spice`, which `eldtrim size` writes and the netlists and layout generators read (through `eldtrim/sizes.tcl`). It also holds the sizes of the 2, 4 and 8-unit cells and of the CML buffer, which no netlist uses yet.
 
 ## Slice bench
 
@@ -32,13 +69,13 @@ The predriver has two inverters, so a cell whose data line is low holds its bott
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| rise time, 10 to 90 % (ps) | 33.4 | 43.8 | 26.3 |
-| fall time, 90 to 10 % (ps) | 64.7 | 87.7 | 50.8 |
-| pull-up on-resistance (ohm) | 33.7 | 42.3 | 25.5 |
-| pull-down on-resistance (ohm) | 85.5 | 106.9 | 77.1 |
-| bottom-plate capacitance (fF) | 82.2 | 89.1 | 75.2 |
+| rise time, 10 to 90 % (ps) | 48.9 | 65.4 | 37.5 |
+| fall time, 90 to 10 % (ps) | 64.8 | 89.1 | 50.0 |
+| pull-up on-resistance (ohm) | 72.4 | 91.1 | 54.6 |
+| pull-down on-resistance (ohm) | 89.7 | 112.3 | 81.1 |
+| bottom-plate capacitance (fF) | 101.1 | 109.9 | 92.4 |
 
-At these starting sizes the pull-up is 2.5 times stronger than the pull-down at small drain voltage, because a PMOS/NMOS ratio of 8 more than makes up for the kit's mobility ratio. `make test` compares the two products of on-resistance and capacitance at tt with a hand calculation from the kit's models (16 units at 1.5 fF/um2 and 0.04 fF/um, and the on-resistance of one device from `tests/cases/ron_device.sp`), within 30 %.
+At PMOS/NMOS 4 the pull-up is 1.2 times stronger than the pull-down at small drain voltage. `make test` compares the two products of on-resistance and capacitance at tt with a hand calculation from the kit's models (16 units at 1.5 fF/um2 and 0.04 fF/um, and the on-resistance of one device from `tests/cases/ron_device.sp`), within 30 %.
 
 ## CI cost
 
@@ -48,12 +85,12 @@ At these starting sizes the pull-up is 2.5 times stronger than the pull-down at 
 
 | folder | contents |
 |---|---|
-| eldtrim/ | Tcl packages: the sizing table reader and the hand calculation |
-| spice/ | hand-written netlists of the cells and the sizing table |
+| eldtrim/ | Tcl packages and the command line: kit figures, sizing, the behavioural model, check-sizes, the ratio study, the sizing table reader and the hand calculation |
+| spice/ | hand-written netlists of the cells, and the sizing table that `eldtrim size` writes |
 | layout/ | Magic Tcl generators and the layout summary |
-| benches/ | ngspice decks; `benches/review/` holds the short decks that back the design review |
+| benches/ | ngspice decks; `benches/eldtrim/` holds the decks that eldtrim runs, and `benches/review/` the short decks that back the design review |
 | signoff/ | `scpa.toml`, the locked `scpa.limits.toml` and `pending` |
 | tests/ | tcltest suites, run by `tests/all.tcl`; `tests/known_misses` lists the cases that fail and may |
-| doc/ | `design_review.rst` |
+| doc/ | `design_review.rst`, and `ratio_study.md`, which `eldtrim study-ratio` writes |
 
 The tests end with the line `N passed, N failed`. A failing case that is listed in `tests/known_misses` is printed and does not fail the run, and a listed case that passes fails the run until it is taken off the list.
