@@ -79,7 +79,7 @@ At PMOS/NMOS 4 the pull-up is 1.2 times stronger than the pull-down at small dra
 
 ## CI cost
 
-`.ci/run` on a clean clone took 17 s on this machine with 8 cores: 3 s for `make`, 5 s for `make test` and 8 s for `signoff run`. The extracted scpa_slice16 holds 19 transistors (one for each finger), 28 cap_cmim, 239 wire resistors and 126 wire capacitors, and one 3-cycle 0.9 GHz transient of it takes 1.2 s on one thread for 3377 timepoints, a count set by the 1 ps step limit. The slice test prints that time on every run.
+`.ci/run` on a clean clone took 136 s on this machine with 8 cores: 9 s for `make` (of which `eldtrim size` takes about 4 s for its 24 device runs and the search), 107 s for `make test` and 18 s for `signoff run`. Most of `make test` is `tests/model.test`: four ideal-switch arrays side by side (35 s) and three transistor-level arrays side by side (48 s, 6 LO cycles on one thread each). The extracted scpa_slice16 holds 13 transistors (one for each finger), 28 cap_cmim, 198 wire resistors and 120 wire capacitors, and one 3-cycle 0.9 GHz transient of it took 2.2 s on one thread for 3377 timepoints, a count set by the 1 ps step limit. The slice test prints that time on every run. The ratio study (`eldtrim study-ratio`, 36 array transients, about 7 minutes on 8 cores) does not run in CI.
 
 ## Repository
 
