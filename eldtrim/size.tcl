@@ -5,7 +5,7 @@ package require eldtrim::model
 package require eldtrim::kit
 
 namespace eval ::eldtrim::size {
-    namespace export options defaults network switch_cell chain cml paper search table
+    namespace export options network switch_cell match_cell cell_edges evaluate cml cml_corners paper search choose table main
     variable pi 3.14159265358979323846
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -37,7 +37,6 @@ namespace eval ::eldtrim::size {
     variable ropt_grid {50 60 75 90}
     variable tau_grid {0.0025 0.00375 0.005 0.00625 0.0075 0.01 0.015 0.02}
     variable ratio_grid {2 equal 4 6 8}
-
 
     # CML buffer choices
     variable cml_swing 0.35
@@ -693,9 +692,6 @@ proc ::eldtrim::size::device_parameters {options} {
 
 # Size the block, print every derived figure and write the table
 proc ::eldtrim::size::main {arguments} {
-    variable root
-    variable cml_common_mode
-    variable cml_input_swing
     variable cell_units
     variable bvceo
     variable reverse_vbe_limit

@@ -7,14 +7,15 @@ cd $root
 lappend auto_path [file join $root eldtrim]
 package require eldtrim::sizes
 package require eldtrim::handcalc
+package require eldtrim::size
 
 # Relative tolerance of the ron times capacitance products
-# A factor of 2 is an error of -50 % or +100 %, and swapping the pull-up and
-# pull-down figures is an error of at least 1 - 1/ratio, about 60 % at the
-# ratio of 2.5 of these sizes, so both lie well past 30 %. The extraction adds
-# the coupling of the bottom-plate wiring to the top plates and the wiring
-# resistance, which the hand calculation leaves out. Together they raise the
-# products by about 20 %.
+# A factor of 2 is an error of -50 % or +100 %, well past 30 %. Swapping the
+# pull-up and pull-down figures is an error of 1 - 1/ratio, which the 1.2 of
+# these sizes keeps inside 30 % (slice-1.1). The extraction adds the coupling
+# of the bottom-plate wiring to the top plates and the wiring resistance,
+# which the hand calculation leaves out. Together they raise the products by
+# 15 to 19 %.
 set tolerance 0.30
 
 # Static levels may sit this fraction of the supply off their rails
@@ -24,7 +25,7 @@ set unit_count 16
 set config signoff/scpa.toml
 set layout build/gds/scpa_slice16.gds
 set run_folder build/signoff/scpa.sim.slice/spec
-set work build/tests/ron_device
+set work build/tests/slice_fingers
 
 # Read the typical corner's supply from the specification
 proc typical_supply {path} {
@@ -37,53 +38,31 @@ proc typical_supply {path} {
     error "$path has no tt corner with a vdd"
 }
 
-# Run the one-device deck at tt and return its on-resistances
-proc device_resistance {work} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set env(PDK) ihp-sg13g2
-    file mkdir $work
-    file copy -force tests/cases/ron_device.sp spice/scpa_sizes.spice $work
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
-    set here [pwd]
-    cd $work
-    set code [catch {exec ngspice -b ron_device.sp 2>@1} output]
-    cd $here
-    if {$code} {
-        error "ngspice failed on the device deck: [string range $output end-400 end]"
-    }
-    if {[regexp -line {^.*(?:[Ee]rror|ERROR).*$} $output line]} {
-        error "ngspice reported: $line"
-    }
-    return [list [eldtrim::handcalc::printed $output nmos_ohm] [eldtrim::handcalc::printed $output pmos_ohm]]
-}
-
 # Work out the hand figures
+# The switch resistances come from the kit's on-resistance of one finger at
+# the 16-unit cell's own finger widths, as eldtrim size takes them.
 proc hand_figures {} {
     global env unit_count work
-    set table [eldtrim::sizes::read spice/scpa_sizes.spice]
+    set options [eldtrim::size::options {}]
+    set design [eldtrim::size::design_from_table $options spice/scpa_sizes.spice]
     set micron 1e-6
 
     # Capacitance of the 16 units at tt
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set coefficients [eldtrim::handcalc::cmim_coefficients $models/cornerCAP.lib $models/capacitors_mod.lib cap_typ]
-    set side [eldtrim::sizes::value $table unit_side $micron]
+    set side [dict get $design side]
     set capacitance [eldtrim::handcalc::cmim $side $coefficients $unit_count]
     puts [format "slice: CJ %.4g F/um2, CJSW %.4g F/um, unit side %.3f um, %d units: %.3f fF" \
         [dict get $coefficients area] [dict get $coefficients perimeter] $side $unit_count [expr {$capacitance * 1e15}]]
 
-    # Ohm times um of one finger of each device, over the switch's width
-    lassign [device_resistance $work] nmos_ohm pmos_ohm
-    set finger_n [expr {[eldtrim::sizes::value $table k16_sw_wn $micron] / [eldtrim::sizes::value $table k16_sw_nfn]}]
-    set finger_p [expr {[eldtrim::sizes::value $table k16_sw_wp $micron] / [eldtrim::sizes::value $table k16_sw_nfp]}]
-    set nmos_ohm_um [expr {$nmos_ohm * $finger_n}]
-    set pmos_ohm_um [expr {$pmos_ohm * $finger_p}]
-    set ron_down [expr {$nmos_ohm_um / [eldtrim::sizes::value $table k16_sw_wn $micron]}]
-    set ron_up [expr {$pmos_ohm_um / [eldtrim::sizes::value $table k16_sw_wp $micron]}]
+    # On-resistance of the 16-unit switch from the finger table at tt
+    set typical [dict filter [eldtrim::kit::corners signoff/scpa.limits.toml] key tt]
+    set fingers [dict get [eldtrim::kit::finger_resistance $typical $work] tt]
+    set cell [dict get $design cells $unit_count]
+    lassign [eldtrim::size::cell_resistance $cell [dict create fingers $fingers]] ron_up ron_down
     puts [format "slice: sg13_lv_nmos %.1f ohm um at %.2f um a finger, sg13_lv_pmos %.1f ohm um at %.2f um a finger" \
-        $nmos_ohm_um $finger_n $pmos_ohm_um $finger_p]
+        [expr {$ron_down * [dict get $cell sw_wn]}] [expr {[dict get $cell sw_wn] / [dict get $cell sw_nfn]}] \
+        [expr {$ron_up * [dict get $cell sw_wp]}] [expr {[dict get $cell sw_wp] / [dict get $cell sw_nfp]}]]
 
     return [dict create ron_up_ohm $ron_up ron_down_ohm $ron_down c_bp_ff [expr {$capacitance * 1e15}] \
         tau_up_ps [expr {$ron_up * $capacitance * 1e12}] tau_down_ps [expr {$ron_down * $capacitance * 1e12}]]

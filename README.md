@@ -75,7 +75,7 @@ The predriver has two inverters, so a cell whose data line is low holds its bott
 | pull-down on-resistance (ohm) | 89.7 | 112.3 | 81.1 |
 | bottom-plate capacitance (fF) | 101.1 | 109.9 | 92.4 |
 
-At PMOS/NMOS 4 the pull-up is 1.2 times stronger than the pull-down at small drain voltage. `make test` compares the two products of on-resistance and capacitance at tt with a hand calculation from the kit's models (16 units at 1.5 fF/um2 and 0.04 fF/um, and the on-resistance of one device from `tests/cases/ron_device.sp`), within 30 %.
+At PMOS/NMOS 4 the pull-up is 1.2 times stronger than the pull-down at small drain voltage. `make test` compares the two products of on-resistance and capacitance at tt with a hand calculation from the kit's models (16 units at 1.5 fF/um2 and 0.04 fF/um, and the on-resistance of one finger at the cell's own finger widths from the kit's finger table), within 30 %.
 
 ## CI cost
 
