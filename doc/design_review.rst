@@ -101,7 +101,7 @@ The review of these changes ran a generated stand-in of the full block at schema
    * - At full code the starting sizes (switch NMOS 0.5 um and PMOS 4 um a unit) draw 24.0 mA at tt and 24.5 mA at ff in switches, predrivers and gating (runs tt255_split, ff255_split), against 19 mA in the plan's current budget. With the plan's other lines (LO distribution, CML buffers, converters, bias) the total is about 31 mA, over the 30 mA idd row, and efficiency falls to 14 to 15 %, at or below the 15 % stretch row. The extra inverter costs only 0.7 mA of this (run tt255_chain1).
      - blocks idd
      - None in this release, whose sizes are the plan's starting point. The slice bench shows why the current is high: at tt the pull-up reads 33.7 ohm and the pull-down 85.5 ohm, so a PMOS/NMOS ratio of 8 makes the pull-up 2.5 times stronger than the pull-down at small drain voltage, and the switch PMOS is 89 % of the gate width that the predriver drives. Equation sizing must trade the ratio and width against the bow and the current, and check idd at fast_cold with the LO path before the array is drawn.
-     - ``eldtrim size`` now sizes the block at PMOS/NMOS 4 for 23.4 mA in all at tt and at fast_cold (model), and the transistor-level array of the ratio study draws 19.9 mA at tt and 20.1 mA at fast_cold in switches and predrivers (``doc/ratio_study.md``). The idd row stays under ``scpa:spec:*`` until the rf bench exists.
+     - ``eldtrim size`` now sizes the block at R_opt 75.26 ohm and PMOS/NMOS 4.5 for 22.9 mA in all at tt and at fast_cold (model, with the LO path budget), and the transistor-level array of the ratio study draws 19.4 mA at tt and 19.6 mA at fast_cold in switches and predrivers (``doc/ratio_study.md``). The idd row stays under ``scpa:spec:*`` until the rf bench exists.
    * - With RC stand-in parasitics the same transient took 1.27 to 1.59 times the CPU time of C-only (runs time2_conly, time2_rc1 to time2_rc6), which puts the rf and carry benches at 130 to 154 core-minutes against the 120 of the plan's CI budget. The extraction of the flattened array was not timed.
      - cost
      - RC stays on every cell, which costs little here: the whole sign-off run of the central cells takes 8 s on this machine. The budget of the array is redone from a timed extracted transient when the array is drawn. The review's own runs show the time step as the larger lever (27.4 s at a 5 ps step limit against 112.4 s at 1 ps, run time3_rc1 against time2_rc1), although HD3 moved from -50.25 to -47.66 dBc, so a step limit is checked against the -50 dBc floor before it is used. A shortcut for the rf and linearity benches, such as C-only with lumped rail resistance taken from the RC netlist, may stand only where the carry INL and DNL agree with the full RC run.
@@ -130,7 +130,7 @@ Review of the first sizing
      - Covered by
    * - Equal small-signal on-resistance leaves a large bow at 60 degrees. The model read INL 0.000 LSB at code 127, while the reviewer's transistor-level array read +0.85 and +1.22 LSB at codes 127 and 128 at tt and +1.16 and +1.66 LSB at slow_hot (runs inl_*), and about the same at the calibrated codes (runs c80_*, c82_*). With the phases aligned the bow nearly went (+0.15 LSB at 128, run al_tt_*), and a PMOS/NMOS ratio of 6 took it to +0.06 LSB (run r6_*). Stronger predrivers and slower LO edges did not move it.
      - blocks inl_carry, breaks the model agreement
-     - The ratio is taken from ``tclsh eldtrim/eldtrim.tcl study-ratio``, which runs the project's transistor-level array (``benches/eldtrim/array.sp``) at codes 127, 128 and 255 at every corner and keeps the smallest ratio within 0.6 LSB of INL and 0.25 LSB of DNL. At R_opt 60 ohm that is 4: worst INL +0.51 LSB at code 128 at slow_hot, +0.32 LSB at tt (``doc/ratio_study.md``). The first-order model does not follow this bow, and no fix is made to it in this release.
+     - The ratio is taken from ``tclsh eldtrim/eldtrim.tcl study-ratio``, which runs the project's transistor-level array (``benches/eldtrim/array.sp``) at codes 127, 128 and 255 at every corner and keeps the smallest ratio within 0.6 LSB of INL and 0.25 LSB of DNL. With ideal rails and R_opt 60 ohm that was 4 (worst +0.51 LSB at code 128 at slow_hot); with the rails and plate wiring of the next review it is 4.5 at R_opt 75.26 ohm (worst +0.53 LSB at code 128 at slow_hot, +0.42 LSB at tt, ``doc/ratio_study.md``). The first-order model does not follow this bow, and no fix is made to it in this release.
      - ``doc/ratio_study.md``; ``size`` fails when the study was run at another design point or misses 0.6 LSB (``tests/size.test``). The model's miss is ``model-6.2`` in ``tests/known_misses``, and ``release1:bench:carry`` carries the agreement.
    * - Each chain sized at fan-out 4 from its own switch left the 1, 2 and 4-unit chains above the minimum width only in their last stages, so they switched early. The reviewer's array at code 127 put k1 89 ps and k2 65 ps ahead of the 16-unit cells (run skew_tt), and the project's own bare array read DNL about 1.4 LSB at code 128 at tt (``tests/model.test`` on the first sizing).
      - blocks dnl_carry at slow_hot
@@ -138,7 +138,7 @@ Review of the first sizing
      - ``model-6.4`` in ``tests/model.test`` (a listed miss at its 10 ps limit), and the DNL column of ``doc/ratio_study.md``.
    * - The kit's on-resistance a um depends on the finger width (tt NMOS 435 ohm um at 0.15 um, 728 at 0.3 um, 604 at 8 um), so the 2 um figure left the k1 pull-down 14 to 22 % weaker than its pull-up and the equal-resistance ratio of the 16-unit cells at 3.3 rather than 2.98 (reviewer's runs ron_*, and ``check-sizes`` on the first sizing: 1790 against 1564 ohm). The resistance also rises with the drain voltage, 1.5 times for the NMOS at 0.3 V.
      - degrades the sizing and the model agreement
-     - ``eldtrim size`` simulates the on-resistance of one finger at seven widths at every corner and takes each device at its own finger width. ``check-sizes`` compares every switch cell in both states within 3 % (k1 -0.07 and +0.57 %, k16 -0.03 and +0.09 % at tt). The rise with drain voltage is a large-signal effect that the model does not carry.
+     - ``eldtrim size`` simulates the on-resistance of one finger at seven widths at every corner and takes each device at its own finger width. ``check-sizes`` compares every switch cell in both states within 3 %. The rise with drain voltage is a large-signal effect that the model does not carry.
      - ``tests/check.test``; the large-signal part under ``model-6.2``.
    * - The CML tail headroom was quoted at the input's peak. At the zero crossing both devices take half the tail, and the tail node sits 78 to 82 mV lower: 0.284, 0.381 and 0.222 V at tt, slow_hot and fast_cold with a mirror that the reviewer guessed (run cml_*).
      - degrades the LO path's own headroom goal
@@ -146,11 +146,11 @@ Review of the first sizing
      - ``tests/size.test`` (size-3.2); the tail mirror under ``release1:cell:cml-buffer``.
    * - The k1 bottom plate rose in 55.1 ps against 28.9 ps from 2.2 R C of the small-signal on-resistance (``check-sizes`` on the first sizing, +91 %). The switch PMOS is in saturation for most of the swing (45.4 ps with its gate driven by a step), and the predriver adds the rest.
      - blinds the sizing's edge bound
-     - Each device's edge is now the integral of dV / I over 10 to 90 % of the swing at full gate drive, and each stage's output edge combines its own step edge with half its input edge in quadrature, from the converter's 30 ps LO edge. ``check-sizes`` compares the k1 rise and fall within 20 % (43.0 against 47.3 ps and 61.2 against 65.7 ps at tt).
+     - Each device's edge is now the integral of dV / I over 10 to 90 % of the swing at full gate drive, and each stage's output edge combines its own step edge with half its input edge in quadrature, from the converter's 30 ps LO edge. ``check-sizes`` compares the k1 rise and fall within 20 %.
      - ``tests/check.test``
    * - With ideal edges the model read 1.8 to 3.3 % more amplitude than the transistor-level array, and a sine LO into the NAND2 stretched the bottom plates' high time to 54 % of the period (``tests/model.test`` on the first sizing).
      - degrades the model agreement
-     - The model ramps the bottom plates over the chain's derived edges, and the array runs its LO as 30 ps CMOS edges, as the converter gives them. The model now reads 0.27 % more at codes 127 and 128 and 0.68 % more at 255, against a 0.5 % limit.
+     - The model ramps the bottom plates over the chain's derived edges, and the array runs its LO as 30 ps CMOS edges, as the converter gives them. On the final sizing the model reads 0.32 % more at codes 127 and 128 and 0.67 % more at 255, against a 0.5 % limit.
      - ``model-6.1`` in ``tests/model.test`` (a listed miss at code 255).
    * - Against the ideal-switch array in ngspice with 0.5 ohm on each rail, the model reads INL at code 127 of +0.352 LSB against +0.286 LSB (the sized unit resistances, phase code 85), and with the PMOS also at half width +1.405 against +1.278 LSB. Without rails it holds within 0.016 LSB, and its rail term is first order in the load current only.
      - degrades the model agreement once rails are read from the RC netlist
@@ -162,6 +162,42 @@ The reviewer also found consistent: the sizing arithmetic, Pout of 8.6 to 8.9 dB
 Changes to the plan from the sizing
 -----------------------------------
 
-4. The PMOS/NMOS ratio of the switch is taken from the transistor-level ratio study of the carry codes at every corner, not from equal on-resistance. The behavioural model still serves the search over R_opt and switch width, for Pout, current and edges.
+4. The PMOS/NMOS ratio of the switch is taken from the transistor-level ratio study of the carry codes at every corner, with rail resistance at its allowance and the bottom-plate wiring of the extracted slice, not from equal on-resistance. The behavioural model still serves the search over R_opt and switch width, for Pout, current and edges.
 5. Every cell switches with the 16-unit cell. The 16-unit cell is sixteen unit chains, and the smaller cells are matched to it node by node at their own finger widths.
 6. The behavioural model ramps the bottom plates over the chain's derived edges, and takes its supply charge from the same loop with stepped plates.
+
+Review of the revised sizing
+----------------------------
+
+A second fresh reviewer got the specification, the plan and the revised sizing (R_opt 60 ohm, PMOS/NMOS 4 from a study with ideal rails, matched chains, the model with ramped edges) and tried to break it in its own schematic-level array, which reproduced the study within 0.02 LSB. Its decks were not kept in the project. The sizing was changed again for its first and third findings, and the figures after the change come from the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The ratio was picked with ideal rails, and rail resistance bends INL the same way. With 0.18 ohm in each of vdd_pa and vss (about the plan's allowance of 0.3 % of the full-code fundamental) INL at codes 127 and 128 read +0.56 and +0.60 LSB at tt and +0.74 and +0.79 LSB at slow_hot at ratio 4 (runs tt_r4_p85_rail_c*, sh_r4_p85_rail_c*), and the bow stays flat from code 128 to 160.
+     - breaks the study's own 0.6 LSB rule at slow_hot, thins the inl_carry margin
+     - The array bench now has rail resistance and bottom-plate wiring, and the study runs at the rails' allowance (0.3 % of 2 R_opt shared by the two rails) and the extracted slice's 0.83 fF of wiring a unit. The model in ``size`` carries the same rails. The study at R_opt 60 ohm then needed 4.5 (ratio 4 read +0.64 LSB at slow_hot), and at 4.5 the design at R_opt 60 ohm drew 27.0 mA by the model, over the target, so the search moved to R_opt 75.26 ohm, where the study again keeps 4.5: worst +0.53 LSB at code 128 at slow_hot.
+     - ``doc/ratio_study.md``; ``size`` fails on a study made at another design point.
+   * - The model gets the bow wrong in sign and size: -0.22 against +0.28 LSB at code 127 at tt and ratio 4. The transistor-level bow moves with the phase (-0.40 LSB at 0 degrees, +0.28 at 60 and +0.82 at 90 degrees at code 127, runs tt_r4_p*_c127), so the missing term grows with the time the two phases spend in opposite states.
+     - blocks the model-against-carry agreement, blinds the inl and dnl rows that the model will read
+     - None in this release. A per-corner correction fitted to transistor-level runs was proposed, and would have to hold at codes and phases it was not fitted on. The mechanism is not yet found, so the release keeps the first-order model, takes the ratio from transistor level, and lists the miss.
+     - ``model-6.2`` in ``tests/known_misses``, and ``release1:bench:carry``, which holds the carry bench and the agreement.
+   * - The current estimate had no line for bottom-plate wiring. At 3 fF a unit (the reviewer's estimate for a Metal5 route) the array draws 3.3 mA more at tt (run tt_r4_p85_cbp_c255), which with the rails used up the 27 mA target. It also noted that the LO path budget may already hold the NAND2 LO gates and wiring, which the estimate counts as well.
+     - threatens the 27 mA target and, at ratio 5, the idd row at fast_cold
+     - ``size`` now counts 0.83 fF of wiring a unit on every bottom plate, from the extracted scpa_slice16 (8.3 fF to vss and 5.0 fF to vdd_pa over 16 units), in the edges and the vdd_pa charge, and the array bench holds it too. The LO gates and wiring stay counted beside the LO path budget, which errs high by up to 1 mA. The array layout's own wiring replaces the slice's figure when the array is drawn.
+     - ``tests/size.test`` (size-2.4, size-2.6); ``release1:cell:array``; the idd row under ``scpa:spec:*``.
+   * - The chains do not line up as claimed: the 2 and 4-unit cells switch 5 to 16 ps late and the 1-unit cell 4 to 13 ps early at every corner (runs {tt,sh,fc}_probe_c255). The on-resistance a um also rises again below 0.2 um fingers.
+     - small (DNL at 128 of 0.04)
+     - None beyond the stage-by-stage match of the time constant. The project's own edge run shows the same skew and lists it.
+     - ``model-6.4`` in ``tests/known_misses``.
+   * - The CML buffer's largest VCE of 0.90 V is static. In a transient at fast_cold with 15 fF collector loads it reaches 0.96 V (run cml_fc), still far from BVCEO. No simple 1:4 sg13_lv_nmos mirror gives 400 uA at the zero-crossing tail voltage: 311 to 377 uA at fast_cold (runs m_*).
+     - small (LO swing 6 to 22 % low)
+     - None in this release. The tail device is sized with the CML netlist, with its current read at the zero-crossing tail voltage at every corner.
+     - ``release1:cell:cml-buffer``, ``release1:eldtrim:check-sizes``.
+
+The reviewer also found consistent: the sizing arithmetic, INL at the calibrated codes (83, 82 and 84) within 0.06 LSB of code 85, no other peak of the bow between codes 96 and 160, HD3 after calibration of -75.2, -68.7 and -65.6 dBc with a summing loss of 1.27 to 1.29 dB and Pout of 8.1 to 8.3 dBm at R_opt 60 ohm, numerical settings that move INL by 0.001 LSB or less, an LO edge of 60 ps that leaves INL unchanged, the model's edges within 12 % of the transistor level, and the model's array current within 2 % of it.

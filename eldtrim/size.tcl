@@ -24,6 +24,14 @@ namespace eval ::eldtrim::size {
     variable side_step 0.01
     variable cell_units {1 2 4 8 16}
     variable lo_wiring_ff 100.0
+
+    # Bottom-plate wiring a unit, from the extracted scpa_slice16 (8.3 fF to
+    # vss and 5.0 fF to vdd_pa over 16 units), taken as one capacitance to vss
+    variable plate_wiring_ff 0.83
+
+    # Rail resistance of vdd_pa and of vss, each, at the allowance that the two
+    # may cost of the full-code fundamental: r = allowance x 2 R_opt / 2
+    variable rail_allowance 0.003
     variable lo_edge 30e-12
     variable lo_path_ma 2.5
     variable bias_ma 0.1
@@ -192,7 +200,7 @@ proc ::eldtrim::size::device_edge {devices kind width count load} {
 }
 
 # Loads of a cell's nodes, F: NAND2 output, first inverter output, switch
-# gate, the switch drains on the bottom plate, and the NAND2's LO input
+# gate, the switch drains and wiring on the bottom plate, and the NAND2's LO input
 proc ::eldtrim::size::node_loads {cell devices} {
     set gate_n [dict get $devices nmos_gate_ff_um]
     set gate_p [dict get $devices pmos_gate_ff_um]
@@ -204,7 +212,7 @@ proc ::eldtrim::size::node_loads {cell devices} {
         nand [expr {$f * ($pre1_wn * $gate_n + $pre1_wp * $gate_p + $nand_wn * $drain_n + 2.0 * $nand_wp * $drain_p)}] \
         pre1 [expr {$f * ($pre2_wn * $gate_n + $pre2_wp * $gate_p + $pre1_wn * $drain_n + $pre1_wp * $drain_p)}] \
         pre2 [expr {$f * ($sw_wn * $gate_n + $sw_wp * $gate_p + $pre2_wn * $drain_n + $pre2_wp * $drain_p)}] \
-        drains [expr {$f * ($sw_wn * $drain_n + $sw_wp * $drain_p)}] \
+        plate [expr {$f * ($sw_wn * $drain_n + $sw_wp * $drain_p + $k * $::eldtrim::size::plate_wiring_ff)}] \
         lo [expr {$f * ($nand_wn * $gate_n + $nand_wp * $gate_p)}]]
 }
 
@@ -219,7 +227,7 @@ proc ::eldtrim::size::cell_edges {cell devices unit_c} {
     set node_nb [dict get $loads nand]
     set node_p1 [dict get $loads pre1]
     set node_g [dict get $loads pre2]
-    set node_bp [expr {[dict get $cell k] * $unit_c + [dict get $loads drains]}]
+    set node_bp [expr {[dict get $cell k] * $unit_c + [dict get $loads plate]}]
     dict with cell {}
 
     # LO rising: NAND2 falls, first inverter rises, gate falls, plate rises
@@ -343,8 +351,8 @@ proc ::eldtrim::size::match_cell {k reference devices} {
 proc ::eldtrim::size::cell_charge {cell devices} {
     set loads [dict map {node load} [node_loads $cell $devices] {expr {$load * 1e15}}]
 
-    # Bottom-plate drains swing on vdd_pa, every inner node once a cycle on vdd
-    return [dict create vdd_pa [dict get $loads drains] \
+    # Bottom-plate drains and wiring swing on vdd_pa, every inner node once a cycle on vdd
+    return [dict create vdd_pa [dict get $loads plate] \
         vdd [expr {[dict get $loads nand] + [dict get $loads pre1] + [dict get $loads pre2]}] lo [dict get $loads lo]]
 }
 
@@ -360,6 +368,18 @@ proc ::eldtrim::size::design_edges {design devices coefficients} {
     return $slowest
 }
 
+# Rail resistance of vdd_pa and of vss, each, ohm
+proc ::eldtrim::size::rail_resistance {ropt} {
+    variable rail_allowance
+    return [expr {$rail_allowance * $ropt}]
+}
+
+# Conditions of a transistor-level array run of a design: rails and plate wiring
+proc ::eldtrim::size::array_parameters {design} {
+    variable plate_wiring_ff
+    return [list rail [rail_resistance [dict get $design ropt]] plate_wiring [expr {$plate_wiring_ff * 1e-15}]]
+}
+
 # Build the model of one design at one corner, a cell a data line
 proc ::eldtrim::size::model_of {options design devices coefficients} {
     set unit_c [::eldtrim::handcalc::cmim [dict get $design side] $coefficients 1]
@@ -370,9 +390,11 @@ proc ::eldtrim::size::model_of {options design devices coefficients} {
         lappend cells [list $line [expr {$k * $unit_c}] $rp $rn]
     }
     lassign [design_edges $design $devices $coefficients] rise fall
+    set rail [rail_resistance [dict get $design ropt]]
     return [::eldtrim::model::create [dict create vdd [dict get $options vdd] freq [dict get $options freq] \
         ropt [dict get $design ropt] inductance [dict get $design inductance] load [dict get $options load] \
-        rise $rise fall $fall thermometer_bits $thermometer binary_bits $binary ap $cells an $cells bp $cells bn $cells]]
+        rail_vdd $rail rail_vss $rail rise $rise fall $fall \
+        thermometer_bits $thermometer binary_bits $binary ap $cells an $cells bp $cells bn $cells]]
 }
 
 # Evaluate a design at one corner: Pout, INL at the major carry, currents

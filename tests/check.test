@@ -138,16 +138,17 @@ test check-1.10 {a cell defined twice fails} {
 puts "check: hand figures on synthetic sizes"
 
 # A unit of 2 um at 1.5 fF/um2 and 40 aF/um is 6.32 fF. The k1 edges run
-# through loads of 1.65, 1.95, 3.65 and 7.62 fF with step edges of twice R C:
-# rising 15.84, 28.08, 17.52 and 27.432 ps, falling 23.76, 9.36, 26.28 and
-# 18.288 ps. From a 30 ps LO, each output is sqrt(step^2 + (input / 2)^2),
-# so the bottom plate rises in 29.765 ps and falls in 22.911 ps.
+# through loads of 1.65, 1.95, 3.65 and 8.45 fF (the unit, 1.3 fF of switch
+# drains and 0.83 fF of plate wiring) with step edges of twice R C: rising
+# 15.84, 28.08, 17.52 and 30.42 ps, falling 23.76, 9.36, 26.28 and 20.28 ps.
+# From a 30 ps LO, each output is sqrt(step^2 + (input / 2)^2), so the
+# bottom plate rises in 32.540 ps and falls in 24.531 ps.
 test check-2.1 {hand figures of a known design} {
     set figures [eldtrim::check::hand $design $devices $coefficients {1 16}]
     list [near [dict get $figures unit_c_ff] 6.32] [near [dict get $figures k1_ron_up_ohm] 1800.0] \
         [near [dict get $figures k1_ron_down_ohm] 1200.0] [near [dict get $figures k16_ron_up_ohm] 112.5] \
-        [near [dict get $figures k16_ron_down_ohm] 75.0] [expr {abs([dict get $figures k1_rise_ps] - 29.7652) < 1e-3}] \
-        [expr {abs([dict get $figures k1_fall_ps] - 22.9112) < 1e-3}]
+        [near [dict get $figures k16_ron_down_ohm] 75.0] [expr {abs([dict get $figures k1_rise_ps] - 32.5397) < 1e-3}] \
+        [expr {abs([dict get $figures k1_fall_ps] - 24.5306) < 1e-3}]
 } {1 1 1 1 1 1 1}
 
 test check-2.2 {a cell the table lacks fails} {

@@ -212,7 +212,8 @@ proc bare_runs {} {
     set table [stage table]
     set header [eldtrim::kit::header [dict get $table corner] [dict get $options vdd]]
     set sizes [eldtrim::handcalc::slurp spice/scpa_sizes.spice]
-    set jobs [lmap code $codes {eldtrim::study::array_job [file join $work bare_$code] $header $sizes $code $phase $options}]
+    set parameters [eldtrim::size::array_parameters [dict get $table design]]
+    set jobs [lmap code $codes {eldtrim::study::array_job [file join $work bare_$code] $header $sizes $code $phase $options $parameters}]
     puts "model: simulating the bare array at tt, codes [join $codes {, }] side by side"
     set start [clock milliseconds]
     set logs [eldtrim::kit::run_all $jobs]

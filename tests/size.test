@@ -85,27 +85,28 @@ test size-2.3 {fingers split in powers of two at most 8 um wide} {
     list [eldtrim::size::fingers 8.0] [eldtrim::size::fingers 8.01] [eldtrim::size::fingers 19.76] [eldtrim::size::fingers 40.0]
 } {{8.0 1} {8.01 2} {19.76 4} {40.0 8}}
 
-# One asserted 16-unit cell of test size-2.1 at 1 fF/um of drain:
-# vdd_pa 32 fF of switch drains; vdd 64 + 8 (switch gate, pre2 drains),
-# 16 + 7.2 (pre2 gates, pre1 drains) and 14.4 + 7.2 (pre1 gates, NAND2
-# drains); the LO takes one NAND2 input, 9.6 fF.
+# One asserted 16-unit cell of test size-2.1 at 1 fF/um of drain and
+# 0.83 fF of wiring a unit on the bottom plate: vdd_pa 32 + 13.28 fF; vdd
+# 64 + 8 (switch gate, pre2 drains), 16 + 7.2 (pre2 gates, pre1 drains) and
+# 14.4 + 7.2 (pre1 gates, NAND2 drains); the LO takes one NAND2 input, 9.6 fF.
 test size-2.4 {the charge that one cycle of a cell takes} {
     set charge [eldtrim::size::cell_charge [eldtrim::size::switch_cell 16 0.5 1.5 $devices 4] $devices]
-    list [near [dict get $charge vdd_pa] 32.0] [near [dict get $charge vdd] 116.8] [near [dict get $charge lo] 9.6]
+    list [near [dict get $charge vdd_pa] 45.28] [near [dict get $charge vdd] 116.8] [near [dict get $charge lo] 9.6]
 } {1 1 1}
 
 # A cell of 1 unit with a 0.25/0.25 NAND2, 0.25/0.25 and 0.5/0.5 inverters,
 # a 1/1 um switch and a 10 fF unit, at 1000 ohm um and an edge of twice
-# R C. Loads: 1.75, 2.5, 5 and 12 fF. Rising LO: the NAND2's NMOS pair
-# 2 x 14 ps, then 20, 20 and 24 ps; falling: 14, 20, 20 and 24 ps. From a
-# 30 ps LO, each output is sqrt(step^2 + (input / 2)^2): 31.765, 25.539,
-# 23.729 and 26.773 ps rising, 20.518, 22.478, 22.942 and 26.601 ps falling.
+# R C. Loads: 1.75, 2.5, 5 and 12.83 fF (the unit, 2 fF of switch drains and
+# 0.83 fF of wiring). Rising LO: the NAND2's NMOS pair 2 x 14 ps, then 20, 20
+# and 25.66 ps; falling: 14, 20, 20 and 25.66 ps. From a 30 ps LO, each output
+# is sqrt(step^2 + (input / 2)^2): the plate rises in 28.270 ps and falls in
+# 28.107 ps.
 test size-2.6 {the bottom-plate edges of a cell through its chain} {
     set edge_devices [dict replace $devices nmos_edge_ohm_um 2000.0 pmos_edge_ohm_um 2000.0]
     set cell {k 1 sw_wn 1.0 sw_nfn 1 sw_wp 1.0 sw_nfp 1 pre2_wn 0.5 pre2_nfn 1 pre2_wp 0.5 pre2_nfp 1
         pre1_wn 0.25 pre1_wp 0.25 nand_wn 0.25 nand_wp 0.25}
     lassign [eldtrim::size::cell_edges $cell $edge_devices 10e-15] rise fall switch_rise switch_fall
-    list [near $rise 26.773e-12] [near $fall 26.601e-12] [near $switch_rise 24e-12] [near $switch_fall 24e-12]
+    list [near $rise 28.2701e-12] [near $fall 28.1072e-12] [near $switch_rise 25.66e-12] [near $switch_fall 25.66e-12]
 } {1 1 1 1}
 
 # Without a finger table a matched cell is the reference scaled by k / k_ref;

@@ -10,6 +10,7 @@ xchain lo d bp vdd vdd_pa vss scpa_switch_chain
 + pre2_wn={k1_pre2_wn} pre2_nfn={k1_pre2_nfn} pre2_wp={k1_pre2_wp} pre2_nfp={k1_pre2_nfp}
 + sw_wn={k1_sw_wn} sw_nfn={k1_sw_nfn} sw_wp={k1_sw_wp} sw_nfp={k1_sw_nfp} l={sw_l}
 xunits top bp cap_cmim w={unit_side} l={unit_side} m=1
+cwiring bp vss {1 * plate_wiring}
 .ends cell_k1
 
 .subckt cell_k2 lo d top vdd vdd_pa vss
@@ -18,6 +19,7 @@ xchain lo d bp vdd vdd_pa vss scpa_switch_chain
 + pre2_wn={k2_pre2_wn} pre2_nfn={k2_pre2_nfn} pre2_wp={k2_pre2_wp} pre2_nfp={k2_pre2_nfp}
 + sw_wn={k2_sw_wn} sw_nfn={k2_sw_nfn} sw_wp={k2_sw_wp} sw_nfp={k2_sw_nfp} l={sw_l}
 xunits top bp cap_cmim w={unit_side} l={unit_side} m=2
+cwiring bp vss {2 * plate_wiring}
 .ends cell_k2
 
 .subckt cell_k4 lo d top vdd vdd_pa vss
@@ -26,6 +28,7 @@ xchain lo d bp vdd vdd_pa vss scpa_switch_chain
 + pre2_wn={k4_pre2_wn} pre2_nfn={k4_pre2_nfn} pre2_wp={k4_pre2_wp} pre2_nfp={k4_pre2_nfp}
 + sw_wn={k4_sw_wn} sw_nfn={k4_sw_nfn} sw_wp={k4_sw_wp} sw_nfp={k4_sw_nfp} l={sw_l}
 xunits top bp cap_cmim w={unit_side} l={unit_side} m=4
+cwiring bp vss {4 * plate_wiring}
 .ends cell_k4
 
 .subckt cell_k8 lo d top vdd vdd_pa vss
@@ -34,6 +37,7 @@ xchain lo d bp vdd vdd_pa vss scpa_switch_chain
 + pre2_wn={k8_pre2_wn} pre2_nfn={k8_pre2_nfn} pre2_wp={k8_pre2_wp} pre2_nfp={k8_pre2_nfp}
 + sw_wn={k8_sw_wn} sw_nfn={k8_sw_nfn} sw_wp={k8_sw_wp} sw_nfp={k8_sw_nfp} l={sw_l}
 xunits top bp cap_cmim w={unit_side} l={unit_side} m=8
+cwiring bp vss {8 * plate_wiring}
 .ends cell_k8
 
 .subckt cell_k16 lo d top vdd vdd_pa vss
@@ -42,6 +46,7 @@ xchain lo d bp vdd vdd_pa vss scpa_switch_chain
 + pre2_wn={k16_pre2_wn} pre2_nfn={k16_pre2_nfn} pre2_wp={k16_pre2_wp} pre2_nfp={k16_pre2_nfp}
 + sw_wn={k16_sw_wn} sw_nfn={k16_sw_nfn} sw_wp={k16_sw_wp} sw_nfp={k16_sw_nfp} l={sw_l}
 xunits top bp cap_cmim w={unit_side} l={unit_side} m=16
+cwiring bp vss {16 * plate_wiring}
 .ends cell_k16
 
 * Array of binary cells bin0 to bin3 and thermometer cells th0 to th14
@@ -68,9 +73,11 @@ xth13 lo th13 top vdd vdd_pa vss cell_k16
 xth14 lo th14 top vdd vdd_pa vss cell_k16
 .ends array
 
-* Supplies, ideal
+* Supplies, with vdd_pa and vss through the rail resistance of the run
 vdd_source vdd 0 {vdd}
-vpa_source vdd_pa 0 {vdd}
+vpa_source vdd_pa_source 0 {vdd}
+rpa vdd_pa_source vdd_pa {max(rail, 1u)}
+rss vss 0 {max(rail, 1u)}
 
 * Data lines, static from the code
 vbin0 bin0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
@@ -104,10 +111,10 @@ vlb lb 0 pulse(0 {vdd} {delay} {edge} {edge} {0.5 / freq - edge} {1 / freq})
 vlbn lbn 0 pulse({vdd} 0 {delay} {edge} {edge} {0.5 / freq - edge} {1 / freq})
 
 * Phases A and B on both sides, top plates tied a side
-xap la top_p vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
-xan lan top_n vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
-xbp lb top_p vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
-xbn lbn top_n vdd vdd_pa 0 bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+xap la top_p vdd vdd_pa vss bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+xan lan top_n vdd vdd_pa vss bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+xbp lb top_p vdd vdd_pa vss bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
+xbn lbn top_n vdd vdd_pa vss bin0 bin1 bin2 bin3 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 array
 
 * Series inductors, and the transformer as 2 x R_opt across the inductor ends
 lp top_p out_p {l_series}

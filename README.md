@@ -29,28 +29,28 @@ make test   # runs the tests
 
 The behavioural model (`eldtrim/model.tcl`) replaces each side of the array with its Thevenin equivalent and solves the loop of the stated network exactly between the bottom-plate edges, which it ramps over the chain's derived edges. It gives the complex H1 and H3 of the load voltage for any amplitude and phase code, 256 codes in about 0.2 s. `size` searches R_opt, switch width and PMOS/NMOS ratio with it, and keeps the design of highest efficiency that reaches 6.5 dBm and 27 mA at tt with a switch edge within 4 % of the period. The model's first-order bow does not hold at 60 degrees, so the PMOS/NMOS ratio comes from `tclsh eldtrim/eldtrim.tcl study-ratio`, which runs the transistor-level array (`benches/eldtrim/array.sp`) at codes 127, 128 and 255 at every corner and writes `doc/ratio_study.md`. `size` fails when the study was run at another design point or misses 0.6 LSB. The study takes about 7 minutes on 8 cores and runs outside CI.
 
-The chosen design, from `make` and the study in `doc/ratio_study.md`:
+The chosen design, from `make` and the study in `doc/ratio_study.md`, which runs the array with 0.226 ohm in each of vdd_pa and vss (the rails' allowance of 0.3 % of the fundamental) and 0.83 fF of wiring a unit on the bottom plates (as in the extracted scpa_slice16):
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| R_opt a side (ohm) | 60.01 | | |
-| unit, MIM side (um) | 1.91 (5.78 fF) | | |
-| capacitance and inductance a side | 2.947 pF, 10.61 nH | | |
-| switch a unit, NMOS / PMOS (um) | 0.46 / 1.84 | | |
-| Pout, model (dBm) | 8.24 | 8.07 | 8.28 |
-| Pout, transistor-level array (dBm) | 8.19 | 8.00 | 8.25 |
-| INL at 127 / 128, transistor-level (LSB) | +0.28 / +0.32 | +0.47 / +0.51 | -0.03 / -0.01 |
-| DNL at 128, transistor-level (LSB) | +0.03 | +0.04 | +0.02 |
-| switches and predrivers, model (mA) | 19.6 | 19.7 | 19.6 |
-| switches and predrivers, transistor-level (mA) | 19.9 | 19.6 | 20.1 |
-| total with the LO path budget, model (mA) | 23.4 | 23.4 | 23.4 |
+| R_opt a side (ohm) | 75.26 | | |
+| unit, MIM side (um) | 1.70 (4.61 fF) | | |
+| capacitance and inductance a side | 2.350 pF, 13.31 nH | | |
+| switch a unit, NMOS / PMOS (um) | 0.44 / 1.98 | | |
+| Pout, model (dBm) | 7.31 | 7.15 | 7.33 |
+| Pout, transistor-level array (dBm) | 7.25 | 7.08 | 7.29 |
+| INL at 127 / 128, transistor-level (LSB) | +0.39 / +0.42 | +0.49 / +0.53 | +0.20 / +0.22 |
+| DNL at 128, transistor-level (LSB) | +0.04 | +0.05 | +0.02 |
+| switches and predrivers, model (mA) | 19.2 | 19.2 | 19.2 |
+| switches and predrivers, transistor-level (mA) | 19.4 | 19.0 | 19.6 |
+| total with the LO path budget, model (mA) | 22.9 | 22.9 | 22.9 |
 | CML tail node, peak / zero crossing (V) | 0.36 / 0.28 | 0.45 / 0.37 | 0.30 / 0.22 |
 
 The paper's two figures are recomputed as well: the 60 degree summing loss 20 log10(cos 30) = -1.249 dB, and the two-tap notches fs / (2N) = 31.25 MHz and 41.67 MHz at 500 MS/s. Bad input (a supply, load, frequency or Q at or below zero, a value that is not a number, an unknown option, bits that do not split 4 + 4) stops `size` with a message and exit code 1 before anything is written.
 
 `tclsh eldtrim/eldtrim.tcl check-sizes` runs the project's own netlists at tt and compares the derived figures with simulation: the unit capacitance by an AC run within 0.5 %, each switch cell's on-resistance in both states by operating points within 3 %, and the k1 cell's bottom-plate rise and fall into one unit within 20 %. The CML buffer has no netlist yet, so its figures are not compared.
 
-`make test` holds the model against two simulations of the sized array at tt (`tests/model.test`). Against an ideal-switch array in ngspice with the same unit resistances it agrees within 0.02 % in amplitude and 0.016 LSB in INL at code 127 (-0.367 against -0.351 LSB). With 0.5 ohm on each rail it reads +0.352 LSB against +0.286 LSB, because its first-order rail term leaves out the rail's share of the edges. Against the transistor-level array it reads 0.27 % more amplitude at codes 127 and 128 and 0.68 % more at 255, within 1.3 % in current, but INL at 127 of -0.23 LSB where the array reads +0.28 LSB. `tests/known_misses` lists the cases that miss their limits.
+`make test` holds the model against two simulations of the sized array at tt (`tests/model.test`). Against an ideal-switch array in ngspice with the same unit resistances it agrees within 0.02 % in amplitude and 0.014 LSB in INL at code 127 (-0.408 against -0.394 LSB). With 0.5 ohm on each rail it reads +0.170 LSB against +0.120 LSB, because its first-order rail term leaves out the rail's share of the edges. Against the transistor-level array it reads 0.32 % more amplitude at codes 127 and 128 and 0.67 % more at 255, and 1.1 % less current, but INL at 127 of -0.05 LSB where the array reads +0.39 LSB. `tests/known_misses` lists the cases that miss their limits.
 
 ## Cells
 
@@ -69,13 +69,13 @@ The predriver has two inverters, so a cell whose data line is low holds its bott
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| rise time, 10 to 90 % (ps) | 48.9 | 65.4 | 37.5 |
-| fall time, 90 to 10 % (ps) | 64.8 | 89.1 | 50.0 |
-| pull-up on-resistance (ohm) | 72.4 | 91.1 | 54.6 |
-| pull-down on-resistance (ohm) | 89.7 | 112.3 | 81.1 |
-| bottom-plate capacitance (fF) | 101.1 | 109.9 | 92.4 |
+| rise time, 10 to 90 % (ps) | 43.5 | 57.9 | 33.8 |
+| fall time, 90 to 10 % (ps) | 60.4 | 82.6 | 46.8 |
+| pull-up on-resistance (ohm) | 67.4 | 84.8 | 50.8 |
+| pull-down on-resistance (ohm) | 93.6 | 117.3 | 84.6 |
+| bottom-plate capacitance (fF) | 82.2 | 89.1 | 75.2 |
 
-At PMOS/NMOS 4 the pull-up is 1.2 times stronger than the pull-down at small drain voltage. `make test` compares the two products of on-resistance and capacitance at tt with a hand calculation from the kit's models (16 units at 1.5 fF/um2 and 0.04 fF/um, and the on-resistance of one finger at the cell's own finger widths from the kit's finger table), within 30 %.
+At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small drain voltage. `make test` compares the two products of on-resistance and capacitance at tt with a hand calculation from the kit's models (16 units at 1.5 fF/um2 and 0.04 fF/um, and the on-resistance of one finger at the cell's own finger widths from the kit's finger table), within 30 %.
 
 ## CI cost
 
