@@ -27,7 +27,7 @@ make test   # runs the tests
 | driver chain | the 16-unit cell is sixteen unit chains at a fan-out of 4 in gate charge, predriver PMOS/NMOS for equal edges; every smaller cell is matched to it stage by stage at its own finger widths |
 | CML buffer | load for a pole at 4 f into 50 fF, tail for a 0.35 V swing, mirror from the 100 uA ibias, VCE and reverse VBE at the input's peak and zero crossing |
 
-The behavioural model (`eldtrim/model.tcl`) replaces each side of the array with its Thevenin equivalent and solves the loop of the stated network exactly between the bottom-plate edges, which it ramps over the chain's derived edges. It gives the complex H1 and H3 of the load voltage for any amplitude and phase code, 256 codes in about 0.2 s. `size` searches R_opt, switch width and PMOS/NMOS ratio with it, and keeps the design of highest efficiency that reaches 6.5 dBm and 27 mA at tt with a switch edge within 4 % of the period. The model's first-order bow does not hold at 60 degrees, so the PMOS/NMOS ratio comes from `tclsh eldtrim/eldtrim.tcl study-ratio`, which runs the transistor-level array (`benches/eldtrim/array.sp`) at codes 127, 128 and 255 at every corner and writes `doc/ratio_study.md`. `size` fails when the study was run at another design point or misses 0.6 LSB. The study takes about 7 minutes on 8 cores and runs outside CI.
+The behavioural model (`eldtrim/model.tcl`) replaces each side of the array with its Thevenin equivalent and solves the loop of the stated network exactly between the bottom-plate edges, which it ramps over the chain's derived edges. It gives the complex H1 and H3 of the load voltage for any amplitude and phase code, 256 codes in about 0.2 s. `size` searches R_opt, switch width and PMOS/NMOS ratio with it, and keeps the design of highest efficiency that reaches 6.5 dBm and 27 mA at tt with a switch edge within 4 % of the period. The model's first-order bow does not hold at 60 degrees, so the PMOS/NMOS ratio comes from `tclsh eldtrim/eldtrim.tcl study-ratio`, which runs the transistor-level array (`benches/eldtrim/array.sp`) at codes 127, 128 and 255 at every corner and writes `doc/ratio_study.md`. `size` fails when the study was run at another design point or misses 0.6 LSB. The study runs outside CI.
 
 The chosen design, from `make` and the study in `doc/ratio_study.md`, which runs the array with 0.226 ohm in each of vdd_pa and vss (the rails' allowance of 0.3 % of the fundamental) and 0.83 fF of wiring a unit on the bottom plates (as in the extracted scpa_slice16):
 
@@ -79,7 +79,7 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 
 ## CI cost
 
-`.ci/run` on a clean clone took 136 s on this machine with 8 cores: 9 s for `make` (of which `eldtrim size` takes about 4 s for its 24 device runs and the search), 107 s for `make test` and 18 s for `signoff run`. Most of `make test` is `tests/model.test`: four ideal-switch arrays side by side (35 s) and three transistor-level arrays side by side (48 s, 6 LO cycles on one thread each). The extracted scpa_slice16 holds 13 transistors (one for each finger), 28 cap_cmim, 198 wire resistors and 120 wire capacitors, and one 3-cycle 0.9 GHz transient of it took 2.2 s on one thread for 3377 timepoints, a count set by the 1 ps step limit. The slice test prints that time on every run. The ratio study (`eldtrim study-ratio`, 36 array transients, about 7 minutes on 8 cores) does not run in CI.
+`.ci/run` on a clean clone took 136 s on this machine with 8 cores, while another simulation shared it: 8 s for `make` (of which `eldtrim size` takes about 4 s for its 24 device runs and the search), 111 s for `make test` and 14 s for `signoff run`. Most of `make test` is `tests/model.test`: four ideal-switch arrays side by side (36 s) and three transistor-level arrays side by side (51 s, 6 LO cycles on one thread each). The extracted scpa_slice16 holds 13 transistors (one for each finger), 28 cap_cmim, 198 wire resistors and 120 wire capacitors, and one 3-cycle 0.9 GHz transient of it took 2.1 s on one thread for 3377 timepoints, a count set by the 1 ps step limit. The slice test prints that time on every run. The ratio study (`eldtrim study-ratio`, 27 array transients for three ratios, about 5 minutes on 8 cores) does not run in CI.
 
 ## Repository
 
