@@ -5,10 +5,10 @@ package require eldtrim::kit
 package require eldtrim::size
 
 namespace eval ::eldtrim::study {
-    namespace export array_job array_figures ratio main
+    namespace export array_job array_figures carry pick main
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable defaults {table spice/scpa_sizes.spice spec signoff/scpa.limits.toml run build/eldtrim/study-ratio
-        ratios {equal 4 5 6 7} output doc/ratio_study.md}
+        ratios {4 4.5 5} output doc/ratio_study.md}
     variable codes {127 128 255}
     variable phase 85
 }
