@@ -201,3 +201,31 @@ A second fresh reviewer got the specification, the plan and the revised sizing (
      - ``release1:cell:cml-buffer``, ``release1:eldtrim:check-sizes``.
 
 The reviewer also found consistent: the sizing arithmetic, INL at the calibrated codes (83, 82 and 84) within 0.06 LSB of code 85, no other peak of the bow between codes 96 and 160, HD3 after calibration of -75.2, -68.7 and -65.6 dBc with a summing loss of 1.27 to 1.29 dB and Pout of 8.1 to 8.3 dBm at R_opt 60 ohm, numerical settings that move INL by 0.001 LSB or less, an LO edge of 60 ps that leaves INL unchanged, the model's edges within 12 % of the transistor level, and the model's array current within 2 % of it.
+
+Review of the final sizing point
+--------------------------------
+
+A third fresh reviewer got the specification, the plan and the final point (R_opt 75.26 ohm, PMOS/NMOS 4.5, the study's rails and wiring) and reproduced the study's figures within 0.002 LSB in its own schematic-level array. Its decks were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A model of ideal switches with static on-resistance reads INL at code 128 of -0.28, -0.35 and -0.38 LSB at the calibrated codes at tt, slow_hot and fast_cold, where the transistor-level array reads +0.42, +0.49 and +0.21 LSB (runs *_k1xx_c8x_lin*). With the rails in the model it still misses by 0.34 to 0.59 LSB, and at slow_hot it places HD3 at -41.4 dBc where the array reads -58.9 dBc.
+     - blocks the model-against-carry agreement at every corner
+     - None in this release (the first review's first case). The calibration fits its phasor from transients of the array, not from the model.
+     - ``model-6.2`` in ``tests/known_misses``; ``release1:bench:carry``.
+   * - Most of the carry INL comes from the assumed rails. Without them the array reads +0.12 LSB at code 128 at tt and +0.17 LSB at slow_hot; at 0.452 ohm a rail slow_hot reads +0.81 LSB, about 1.4 LSB an ohm a rail, crossing 0.6 LSB near 0.31 ohm and 1 LSB near 0.59 ohm (runs *_norail, *_rail452). The 0.226 ohm of the study costs 0.41 to 0.44 % of the full-code fundamental, more than the 0.3 % that ``size`` estimates for it to first order.
+     - the 0.6 LSB target, and inl_carry if the extracted rails exceed about 0.6 ohm
+     - The ratio of 4.5 holds only at the study's rails. The array's rails must stay within 0.226 ohm each, and the study is rerun with the extracted rail resistance before the array is signed off.
+     - ``release1:cell:array``; the carry bench at slow_hot on the extracted block (``release1:bench:carry``).
+   * - The plan sizes the ratio for equal on-resistance (about 3.3 here), which reads +0.69 LSB at code 128 at tt and +0.86 LSB at slow_hot (runs *_ratio333). The point works because a stronger PMOS offsets the positive bow of the rails and of the switching.
+     - the plan's rule misses its own target
+     - The plan is changed (change 4 above): the ratio comes from the transistor-level study at the rails' allowance, and it is a fitted value that moves with the rail resistance.
+     - ``doc/ratio_study.md``; ``size`` fails on a study made at another design point.
+
+The reviewer also found consistent: the network (2.350 pF, 4.607 fF, 13.31 nH, turns 0.8151) and the 9.1 dB third-harmonic attenuation at Q = 1, calibrated codes 83, 82 and 84 from a two-run phasor fit with HD3 of -60.3, -58.9 and -68.7 dBc there (the neighbouring codes read -49.0 to -56.7 dBc), summing loss of 1.253 to 1.264 dB, Pout of 7.18 to 7.32 dBm, INL at the calibrated codes a little below that at code 85 with its peak at the carry, DNL of +0.027 at the binary-to-thermometer step, about 23.5 mA in all at fast_cold and 19 % efficiency, LO edges of 80 ps that change neither INL nor current, binary cells within 2.5 % of the 16-unit cell in static resistance a unit, and settling within 5.5e-4 in H1 in 4 cycles. It noted that after the full-code calibration HD3 rises at lower codes (-50.2 dBc at code 127 and -47.3 dBc at code 64 at tt), which no row binds.
