@@ -573,7 +573,6 @@ proc ::eldtrim::size::cml {options} {
 proc ::eldtrim::size::cml_corners {options cml devices_by_corner} {
     variable cml_common_mode
     variable cml_input_swing
-    variable cml_rppd_width
     variable side_step
     variable bvceo
     variable reverse_vbe_limit

@@ -253,6 +253,21 @@ test size-7.2 {an R_opt that cannot reach the Pout target stops and writes nothi
     list $code $last $written
 } {1 {eldtrim size: no searched design with the chosen ratio meets the targets} 0}
 
+# Between 1 and 2 um, linear in 1 / width: at 4/3 um, 1 / w = 0.75 lies
+# halfway from 1.0 to 0.5, so 600 + (1/2)(900 - 600) = 750 ohm um.
+# Past 8 um the last two widths carry on: at 16 um, 1 / w = 0.0625 lies a
+# sixth past 0.125 from 0.5, so 1000 + (1/6)(1000 - 900) = 1016.67 ohm um.
+set finger_table {{8.0 1000.0 2000.0} {1.0 600.0 1500.0} {2.0 900.0 1800.0}}
+test size-2.8 {the finger table between and past its widths, in either order} {
+    list [near [eldtrim::kit::ohm_um $finger_table nmos [expr {4.0 / 3.0}]] 750.0] \
+        [near [eldtrim::kit::ohm_um [lreverse $finger_table] nmos [expr {4.0 / 3.0}]] 750.0] \
+        [near [eldtrim::kit::ohm_um $finger_table nmos 16.0] 1016.667] [near [eldtrim::kit::ohm_um $finger_table pmos 2.0] 1800.0]
+} {1 1 1 1}
+
+test size-2.9 {a finger below the table or a table of one width fails} {
+    list [failure {eldtrim::kit::ohm_um $finger_table nmos 0.5}] [failure {eldtrim::kit::ohm_um {{1.0 600.0 1500.0}} nmos 1.0}]
+} {{finger width 0.5 um lies below the simulated 1.0 um} {the finger table needs at least two widths}}
+
 test size-8.1 {the corners of the specification} {
     set corners [eldtrim::kit::corners signoff/scpa.limits.toml]
     list [dict keys $corners] [dict get $corners tt cap] [dict get $corners slow_hot hbt] [dict get $corners fast_cold temp]
