@@ -10,12 +10,13 @@ SIZES = spice/scpa_sizes.spice eldtrim/sizes.tcl
 
 CELLS = scpa_unit scpa_unit_dummy scpa_switch_k1 scpa_switch_k16 scpa_slice16
 GDS = $(CELLS:%=build/gds/%.gds)
+NETLISTS = scpa_unit scpa_unit_dummy scpa_switch scpa_slice16 scpa_array cml_buffer cml_to_cmos scpa_bias scpa_phase scpa
 
-.PHONY: all build size layouts test clean
+.PHONY: all build size netlists layouts test block-cost clean
 
 all: build
 
-build: size layouts
+build: size netlists layouts
 	@mkdir -p build/log
 	@CELLS="$(CELLS)" $(MAGIC) layout/summary.tcl > build/log/summary.log 2>&1; status=$$?; \
 		grep "^summary:" build/log/summary.log; exit $$status
@@ -24,6 +25,15 @@ build: size layouts
 size:
 	@mkdir -p build/log
 	tclsh eldtrim/eldtrim.tcl size --run build/eldtrim/size
+
+# Load every netlist at tt with the table just written
+netlists: size
+	@mkdir -p build/log
+	tclsh eldtrim/eldtrim.tcl netlists $(NETLISTS:%=spice/%.spice)
+
+# Time one transient of the whole block, default solver against KLU (outside CI)
+block-cost: size
+	tclsh eldtrim/eldtrim.tcl block-cost
 
 layouts: size
 	@$(MAKE) --no-print-directory $(GDS)

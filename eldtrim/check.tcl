@@ -24,10 +24,17 @@ namespace eval ::eldtrim::check {
     # An unloaded CMOS output sits within leakage of its rail
     variable level_fraction 0.01
 
+    # The CML tail sits at a lower VDS than the diode it mirrors. In the
+    # transient the tail also carries about 7 % more than at DC, because its
+    # drain moves at twice the LO frequency and couples into the bias line.
+    variable tail_tolerance 0.10
+    variable swing_tolerance 0.10
+    variable swing_tran_tolerance 0.15
+
     # Probe the switch for about 10 mV, as the device bench drives its drains
     variable probe_volts 0.01
 
-    variable decks {unit check_unit.sp switch check_switch.sp rise check_rise.sp}
+    variable decks {unit check_unit.sp switch check_switch.sp rise check_rise.sp cml check_cml.sp}
 }
 
 # Parse the command line into an options dict
@@ -93,6 +100,14 @@ proc ::eldtrim::check::hand {design devices coefficients cells} {
     lassign [::eldtrim::size::cell_edges [dict get $design cells 1] $devices [expr {$unit * 1e-15}]] rise fall
     dict set figures k1_rise_ps [expr {$rise * 1e12}]
     dict set figures k1_fall_ps [expr {$fall * 1e12}]
+
+    # CML tail from the mirror, swing as tail current times the rppd load at this corner
+    set tail [::eldtrim::handcalc::positive [dict get $design cml_itail] "cml_itail"]
+    set length [::eldtrim::handcalc::positive [dict get $design cml_rppd_l] "cml_rppd_l"]
+    set load [expr {[dict get $devices rppd_ohm_um] * $length + [dict get $devices rppd_ends_ohm]}]
+    dict set figures cml_tail_ua [expr {$tail * 1e6}]
+    dict set figures cml_swing_op_v [expr {$tail * $load}]
+    dict set figures cml_swing_tran_v [expr {$tail * $load}]
     return $figures
 }
 
@@ -109,7 +124,7 @@ proc ::eldtrim::check::jobs {folder header table cells figures} {
     variable root
     variable decks
     set files [list header.spice $header scpa_sizes.spice $table]
-    foreach name {scpa_unit.spice scpa_switch.spice} {
+    foreach name {scpa_unit.spice scpa_switch.spice scpa_bias.spice cml_buffer.spice} {
         lappend files $name [::eldtrim::handcalc::slurp [file join $root spice $name]]
     }
     set text [dict create]
@@ -128,12 +143,14 @@ proc ::eldtrim::check::jobs {folder header table cells figures} {
     }
     dict set jobs rise [list [file join $folder rise] check_rise.sp \
         [list {*}$files check_rise.sp [dict get $text rise]]]
+    dict set jobs cml [list [file join $folder cml] check_cml.sp \
+        [list {*}$files check_cml.sp [dict get $text cml]]]
     return $jobs
 }
 
 # Read the simulated figures out of the logs of every run
 proc ::eldtrim::check::measured {logs cells} {
-    set runs [list unit {} {unit_c_ff} rise k1_ {rise_ps fall_ps gate_fall_ps}]
+    set runs [list unit {} {unit_c_ff} rise k1_ {rise_ps fall_ps gate_fall_ps} cml cml_ {tail_ua swing_op_v swing_tran_v}]
     foreach k $cells {
         lappend runs k$k k${k}_ {ron_up_ohm ron_down_ohm bp_up_v bp_down_v}
     }
@@ -157,6 +174,9 @@ proc ::eldtrim::check::judge {hand simulated supply cells} {
     variable unit_tolerance
     variable ron_tolerance
     variable rise_tolerance
+    variable tail_tolerance
+    variable swing_tolerance
+    variable swing_tran_tolerance
     variable level_fraction
     set rows {}
     dict for {name value} $hand {
@@ -166,6 +186,12 @@ proc ::eldtrim::check::judge {hand simulated supply cells} {
             set tolerance $ron_tolerance
         } elseif {[regexp {^k[0-9]+_(rise|fall)_ps$} $name]} {
             set tolerance $rise_tolerance
+        } elseif {$name eq "cml_tail_ua"} {
+            set tolerance $tail_tolerance
+        } elseif {$name eq "cml_swing_op_v"} {
+            set tolerance $swing_tolerance
+        } elseif {$name eq "cml_swing_tran_v"} {
+            set tolerance $swing_tran_tolerance
         } else {
             error "no tolerance is set for $name"
         }

@@ -6,6 +6,8 @@ lappend auto_path $here
 package require eldtrim::size
 package require eldtrim::check
 package require eldtrim::study
+package require eldtrim::lo
+package require eldtrim::netlist
 
 # Print the usage and leave
 proc usage {{status 2}} {
@@ -14,6 +16,10 @@ proc usage {{status 2}} {
     puts stderr "           \[--table FILE] \[--spec FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl check-sizes \[--table FILE] \[--spec FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl study-ratio \[--ratios LIST] \[--table FILE] \[--output FILE] \[--run FOLDER]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl lo \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--table FILE]"
+    puts stderr "           \[--cycles N] \[--phase CODE] \[--code CODE]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl netlists NETLIST..."
+    puts stderr "       tclsh eldtrim/eldtrim.tcl block-cost \[--cycles N] \[--table FILE] \[--netlist FILE] \[--dir FOLDER]"
     exit $status
 }
 
@@ -30,6 +36,15 @@ proc main {arguments} {
         }
         study-ratio {
             set code [catch {eldtrim::study::main $rest} message]
+        }
+        lo {
+            set code [catch {eldtrim::lo::main $rest} message]
+        }
+        block-cost {
+            set code [catch {eldtrim::lo::cost $rest} message]
+        }
+        netlists {
+            set code [catch {eldtrim::netlist::main $rest} message]
         }
         help - -h - --help {
             usage 0

@@ -5,7 +5,7 @@ package require eldtrim::model
 package require eldtrim::kit
 
 namespace eval ::eldtrim::size {
-    namespace export options network switch_cell match_cell cell_edges evaluate cml cml_corners paper search choose table main
+    namespace export options network switch_cell lo_path match_cell cell_edges evaluate cml cml_corners paper search choose table main
     variable pi 3.14159265358979323846
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -32,7 +32,12 @@ namespace eval ::eldtrim::size {
     # Rail resistance of vdd_pa and of vss, each, at the allowance that the two
     # may cost of the full-code fundamental: r = allowance x 2 R_opt / 2
     variable rail_allowance 0.003
-    variable lo_edge 30e-12
+
+    # LO edge (10 to 90 %) that the last LO inverter gives into one array's
+    # NAND2 inputs and the wiring estimate. Between 30 and 100 ps the
+    # bottom-plate edges move by under 1 ps, so the LO inverters are sized
+    # for current rather than speed.
+    variable lo_edge 100e-12
     variable lo_path_ma 2.5
     variable bias_ma 0.1
     variable nominal_phase 85
@@ -49,7 +54,7 @@ namespace eval ::eldtrim::size {
     # CML buffer choices
     variable cml_swing 0.35
     variable cml_load_ff 50.0
-    variable cml_bandwidth 4.0
+    variable cml_bandwidth 3.0
     variable cml_nx 4
     variable cml_ibias 100e-6
     variable cml_common_mode 1.05
@@ -57,6 +62,28 @@ namespace eval ::eldtrim::size {
     variable cml_rppd_width 1.0
     variable bvceo 1.4
     variable reverse_vbe_limit 0.4
+
+    # Bias mirror: one unit device sinks ibias, every tail is a whole number of units
+    # A long, wide unit keeps VDSAT low enough for the CML tail at fast_cold
+    # and for the converter tails at slow_hot.
+    variable bias_length 0.5
+    variable bias_ua_um 2.5
+
+    # MOS capacitor on the bias line, against the tails' gate-drain coupling
+    variable bias_cap_width 10.0
+    variable bias_cap_length 5.0
+
+    # CML-to-CMOS converter: NMOS pair on a PMOS mirror, one bias unit a tail
+    # The wide pair holds its tail above VDSAT when the converter's output is
+    # low. The narrow mirror PMOS sets the output at balance near the first
+    # inverter's threshold; both were set on the LO bench for a duty cycle
+    # near 50 % at tt, slow_hot and fast_cold.
+    # The keeper is 0.45 of the first inverters: at 0.6 it held its state
+    # against the converter under a static LO at slow_hot.
+    variable converter_mirror 1
+    variable converter_pair_um 8.0
+    variable converter_mirror_um 1.5
+    variable keeper_fraction 0.45
 }
 
 # Parse the command line of size into an options dict
@@ -615,13 +642,71 @@ proc ::eldtrim::size::cml_corners {options cml devices_by_corner} {
     return $cml
 }
 
+# Size the CML-to-CMOS converter, its inverters and keeper, and the bias unit
+# The last inverter gives the LO edge into the NAND2 inputs of one array and
+# the estimated wiring, the first drives it at the stated fan-out, and the
+# keeper between the two polarities' first inverters is a fraction of them.
+proc ::eldtrim::size::lo_path {options design devices} {
+    variable lo_edge
+    variable lo_wiring_ff
+    variable length
+    variable bias_length
+    variable bias_ua_um
+    variable bias_cap_width
+    variable bias_cap_length
+    variable cml_ibias
+    variable converter_mirror
+    variable converter_pair_um
+    variable converter_mirror_um
+    variable keeper_fraction
+    variable cell_units
+    set gate_n [dict get $devices nmos_gate_ff_um]
+    set gate_p [dict get $devices pmos_gate_ff_um]
+    set beta [predriver_ratio $devices]
+    set fanout [dict get $options fanout]
+
+    # LO load of one polarity: every cell's NAND2 input and the wiring
+    set nand_ff 0.0
+    foreach k [dict get $design line_units] {
+        set nand_ff [expr {$nand_ff + 1e15 * [dict get [node_loads [dict get $design cells $k] $devices] lo]}]
+    }
+    set load_ff [expr {$nand_ff + $lo_wiring_ff}]
+
+    # Last inverter for the LO edge, first at the fan-out, keeper
+    set wanted [expr {[dict get $devices nmos_edge_ohm_um] * $load_ff * 1e-15 / $lo_edge}]
+    for {set step 0} {$step < 4} {incr step} {
+        lassign [fingers $wanted] driver_wn driver_nfn
+        set edge [device_edge $devices nmos $driver_wn $driver_nfn [expr {$load_ff * 1e-15}]]
+        set wanted [expr {$driver_wn * $edge / $lo_edge}]
+    }
+    lassign [fingers [expr {$beta * $driver_wn}]] driver_wp driver_nfp
+    set driver_ff [expr {$driver_wn * $gate_n + $driver_wp * $gate_p}]
+    set first [expr {$driver_ff / $fanout / ($gate_n + $beta * $gate_p)}]
+    set first_wn [snap_width $first]
+    set first_wp [snap_width [expr {$beta * $first}]]
+    set keeper_wn [snap_width [expr {$keeper_fraction * $first_wn}]]
+    set keeper_wp [snap_width [expr {$keeper_fraction * $first_wp}]]
+
+    # Converter pair and mirror for its tail, bias unit for ibias
+    set converter_tail [expr {$converter_mirror * $cml_ibias}]
+    set converter_wn [snap_width $converter_pair_um]
+    set converter_wp [snap_width $converter_mirror_um]
+    lassign [fingers [expr {$cml_ibias * 1e6 / $bias_ua_um}]] bias_w bias_ng
+    return [dict create nand_ff $nand_ff load_ff $load_ff edge [device_edge $devices nmos $driver_wn $driver_nfn [expr {$load_ff * 1e-15}]] \
+        driver_wn $driver_wn driver_nfn $driver_nfn driver_wp $driver_wp driver_nfp $driver_nfp \
+        first_wn $first_wn first_wp $first_wp keeper_wn $keeper_wn keeper_wp $keeper_wp \
+        converter_mirror $converter_mirror converter_tail $converter_tail converter_wn $converter_wn converter_wp $converter_wp \
+        converter_l $length bias_w $bias_w bias_ng $bias_ng bias_l $bias_length \
+        bias_cap_w $bias_cap_width bias_cap_l $bias_cap_length]
+}
+
 # Format a length in um as a SPICE number
 proc ::eldtrim::size::microns {value} {
     return [format %.3fu $value]
 }
 
 # Write the sizing table that the netlists and layout generators read
-proc ::eldtrim::size::table {options chosen cml} {
+proc ::eldtrim::size::table {options chosen cml lo} {
     variable length
     variable cell_units
     set design [dict get $chosen design]
@@ -663,6 +748,27 @@ proc ::eldtrim::size::table {options chosen cml} {
     lappend lines [format ".param cml_rload = %.1f" [dict get $cml rload]]
     lappend lines ".param cml_rppd_w = [microns [dict get $cml rppd_width]]"
     lappend lines ".param cml_rppd_l = [microns [dict get $cml rppd_length]]"
+    lappend lines ""
+    lappend lines "* Bias unit: one sinks ibias, every tail is a whole number of them"
+    lappend lines ".param bias_w = [microns [dict get $lo bias_w]]"
+    lappend lines ".param bias_ng = [dict get $lo bias_ng]"
+    lappend lines ".param bias_l = [microns [dict get $lo bias_l]]"
+    lappend lines ".param bias_cap_w = [microns [dict get $lo bias_cap_w]]"
+    lappend lines ".param bias_cap_l = [microns [dict get $lo bias_cap_l]]"
+    lappend lines ""
+    lappend lines "* CML-to-CMOS converter, its inverters and keeper"
+    lappend lines ".param conv_mirror = [dict get $lo converter_mirror]"
+    lappend lines ".param conv_wn = [microns [dict get $lo converter_wn]]"
+    lappend lines ".param conv_wp = [microns [dict get $lo converter_wp]]"
+    lappend lines ".param conv_l = [microns [dict get $lo converter_l]]"
+    lappend lines ".param lo1_wn = [microns [dict get $lo first_wn]]"
+    lappend lines ".param lo1_wp = [microns [dict get $lo first_wp]]"
+    lappend lines ".param keep_wn = [microns [dict get $lo keeper_wn]]"
+    lappend lines ".param keep_wp = [microns [dict get $lo keeper_wp]]"
+    lappend lines ".param lo2_wn = [microns [dict get $lo driver_wn]]"
+    lappend lines ".param lo2_nfn = [dict get $lo driver_nfn]"
+    lappend lines ".param lo2_wp = [microns [dict get $lo driver_wp]]"
+    lappend lines ".param lo2_nfp = [dict get $lo driver_nfp]"
     return "[join $lines \n]\n"
 }
 
@@ -820,6 +926,17 @@ proc ::eldtrim::size::main {arguments} {
         error "the CML buffer breaks its VCE or reverse VBE bound"
     }
 
+    set lo [lo_path $options $design $typical]
+    puts "size: CML-to-CMOS converter and LO inverters, a polarity (um, fingers; at tt)"
+    puts [format "size:   LO load %.1f fF: %.1f fF of NAND2 inputs and %.1f fF of wiring" \
+        [dict get $lo load_ff] [dict get $lo nand_ff] [expr {[dict get $lo load_ff] - [dict get $lo nand_ff]}]]
+    puts [format "size:   last inverter %.3f/%d %.3f/%d, LO fall %.1f ps; first %.3f %.3f; keeper %.3f %.3f" \
+        [dict get $lo driver_wn] [dict get $lo driver_nfn] [dict get $lo driver_wp] [dict get $lo driver_nfp] \
+        [expr {[dict get $lo edge] * 1e12}] [dict get $lo first_wn] [dict get $lo first_wp] [dict get $lo keeper_wn] [dict get $lo keeper_wp]]
+    puts [format "size:   converter pair %.3f, mirror %.3f, tail %.0f uA; bias unit %.2f um x %.2f um in %d fingers" \
+        [dict get $lo converter_wn] [dict get $lo converter_wp] [expr {[dict get $lo converter_tail] * 1e6}] \
+        [dict get $lo bias_w] [dict get $lo bias_l] [dict get $lo bias_ng]]
+
     set paper [paper]
     puts "size: figures recomputed from the paper"
     puts [format "size:   summing loss at 60 degrees    %.3f dB" [dict get $paper summing_loss_db]]
@@ -829,7 +946,7 @@ proc ::eldtrim::size::main {arguments} {
     # Write the table last, only once every step has passed
     # Leave an unchanged table alone, so that make rebuilds nothing
     set path [dict get $options table]
-    set text [table $options $chosen $cml]
+    set text [table $options $chosen $cml $lo]
     if {[file exists $path] && [::eldtrim::handcalc::slurp $path] eq $text} {
         puts "size: $path is up to date"
         return ""
@@ -864,5 +981,6 @@ proc ::eldtrim::size::design_from_table {options path} {
         c_side [::eldtrim::sizes::value $table c_side] \
         side [::eldtrim::sizes::value $table unit_side $micron] \
         wn [::eldtrim::sizes::value $table sw_wn $micron] wp [::eldtrim::sizes::value $table sw_wp $micron] \
-        cells $cells line_units [::eldtrim::model::line_units $thermometer $binary]]
+        cells $cells line_units [::eldtrim::model::line_units $thermometer $binary] \
+        cml_itail [::eldtrim::sizes::value $table cml_itail] cml_rppd_l [::eldtrim::sizes::value $table cml_rppd_l $micron]]
 }

@@ -33,6 +33,27 @@ X1 lo d bp vdd vdd_pa vss scpa_switch_chain
 + sw_wn={k1_sw_wn} sw_nfn={k1_sw_nfn} sw_wp={k1_sw_wp} sw_nfp={k1_sw_nfp} l={sw_l}
 .ends scpa_switch_k1
 
+.subckt scpa_switch_k2 lo d bp vdd vdd_pa vss
+X1 lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k2_nand_wn} nand_wp={k2_nand_wp} pre1_wn={k2_pre1_wn} pre1_wp={k2_pre1_wp}
++ pre2_wn={k2_pre2_wn} pre2_nfn={k2_pre2_nfn} pre2_wp={k2_pre2_wp} pre2_nfp={k2_pre2_nfp}
++ sw_wn={k2_sw_wn} sw_nfn={k2_sw_nfn} sw_wp={k2_sw_wp} sw_nfp={k2_sw_nfp} l={sw_l}
+.ends scpa_switch_k2
+
+.subckt scpa_switch_k4 lo d bp vdd vdd_pa vss
+X1 lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k4_nand_wn} nand_wp={k4_nand_wp} pre1_wn={k4_pre1_wn} pre1_wp={k4_pre1_wp}
++ pre2_wn={k4_pre2_wn} pre2_nfn={k4_pre2_nfn} pre2_wp={k4_pre2_wp} pre2_nfp={k4_pre2_nfp}
++ sw_wn={k4_sw_wn} sw_nfn={k4_sw_nfn} sw_wp={k4_sw_wp} sw_nfp={k4_sw_nfp} l={sw_l}
+.ends scpa_switch_k4
+
+.subckt scpa_switch_k8 lo d bp vdd vdd_pa vss
+X1 lo d bp vdd vdd_pa vss scpa_switch_chain
++ nand_wn={k8_nand_wn} nand_wp={k8_nand_wp} pre1_wn={k8_pre1_wn} pre1_wp={k8_pre1_wp}
++ pre2_wn={k8_pre2_wn} pre2_nfn={k8_pre2_nfn} pre2_wp={k8_pre2_wp} pre2_nfp={k8_pre2_nfp}
++ sw_wn={k8_sw_wn} sw_nfn={k8_sw_nfn} sw_wp={k8_sw_wp} sw_nfp={k8_sw_nfp} l={sw_l}
+.ends scpa_switch_k8
+
 .subckt scpa_switch_k16 lo d bp vdd vdd_pa vss
 X1 lo d bp vdd vdd_pa vss scpa_switch_chain
 + nand_wn={k16_nand_wn} nand_wp={k16_nand_wp} pre1_wn={k16_pre1_wn} pre1_wp={k16_pre1_wp}

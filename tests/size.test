@@ -102,10 +102,13 @@ test size-2.4 {the charge that one cycle of a cell takes} {
 # is sqrt(step^2 + (input / 2)^2): the plate rises in 28.270 ps and falls in
 # 28.107 ps.
 test size-2.6 {the bottom-plate edges of a cell through its chain} {
+    set saved $eldtrim::size::lo_edge
+    set eldtrim::size::lo_edge 30e-12
     set edge_devices [dict replace $devices nmos_edge_ohm_um 2000.0 pmos_edge_ohm_um 2000.0]
     set cell {k 1 sw_wn 1.0 sw_nfn 1 sw_wp 1.0 sw_nfp 1 pre2_wn 0.5 pre2_nfn 1 pre2_wp 0.5 pre2_nfp 1
         pre1_wn 0.25 pre1_wp 0.25 nand_wn 0.25 nand_wp 0.25}
     lassign [eldtrim::size::cell_edges $cell $edge_devices 10e-15] rise fall switch_rise switch_fall
+    set eldtrim::size::lo_edge $saved
     list [near $rise 28.2701e-12] [near $fall 28.1072e-12] [near $switch_rise 25.66e-12] [near $switch_fall 25.66e-12]
 } {1 1 1 1}
 
@@ -120,18 +123,19 @@ test size-2.7 {a cell matched to the 16-unit reference} {
         [expr {[dict get $narrow sw_wn] < [dict get $plain sw_wn]}]
 } {2.0 6.0 0.6 1}
 
-# 50 fF at four times 0.9 GHz wants 884.19 ohm. 0.35 V over that is 3.96
-# times the 100 uA bias, so the mirror is 4, the tail 400 uA and the load 875 ohm.
+# 50 fF at three times 0.9 GHz wants 1178.94 ohm. 0.35 V over that is 2.97
+# times the 100 uA bias, so the mirror is 3, the tail 300 uA and the load 1166.67 ohm.
 test size-3.1 {the CML tail, mirror and load} {
     set cml [eldtrim::size::cml $options]
-    list [near [dict get $cml rload_wanted] 884.19] [dict get $cml mirror] [near [dict get $cml tail] 400e-6] \
-        [near [dict get $cml rload] 875.0]
-} {1 4 1 1}
+    list [near [dict get $cml rload_wanted] 1178.94] [dict get $cml mirror] [near [dict get $cml tail] 300e-6] \
+        [near [dict get $cml rload] 1166.67]
+} {1 3 1 1}
 
-# At VBE 0.8 V the emitters sit at 1.15 - 0.8 = 0.35 V, the off collector at
-# 1.2 V (VCE 0.85 V), the on collector at 1.2 - 0.4 mA x 875 ohm = 0.85 V
+# The 1166.67 ohm load is (1166.67 - 70) / 256 = 4.28 um of rppd. At VBE
+# 0.8 V the emitters sit at 1.15 - 0.8 = 0.35 V, the off collector at 1.2 V
+# (VCE 0.85 V), the on collector at 1.2 - 0.3 mA x 1165.7 ohm = 0.85 V
 # (VCE 0.50 V) and the off base at 0.95 V (reverse VBE -0.60 V). At the
-# crossing each device takes 200 uA at a VBE 25.865 mV x ln 2 = 17.93 mV
+# crossing each device takes 150 uA at a VBE 25.865 mV x ln 2 = 17.93 mV
 # lower, so the emitters fall to 1.05 - 0.78207 = 0.26793 V.
 proc corner_figures {vbe} {
     return [dict create npn_vbe_v $vbe rppd_ohm_um 256.0 rppd_ends_ohm 70.0 temp 27]
@@ -139,7 +143,7 @@ proc corner_figures {vbe} {
 test size-3.2 {the npn13G2 voltages of one corner} {
     set cml [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] [dict create tt [corner_figures 0.8]]]
     set bound [dict get $cml corners tt]
-    list [near [dict get $cml rppd_length] 3.14 1e-3] [near [dict get $bound tail_v] 0.35] [near [dict get $bound vce_off] 0.85] \
+    list [near [dict get $cml rppd_length] 4.28 1e-3] [near [dict get $bound tail_v] 0.35] [near [dict get $bound vce_off] 0.85] \
         [near [dict get $bound vce_on] 0.50 2e-3] [near [dict get $bound reverse_vbe] -0.60] \
         [near [dict get $bound tail_min_v] 0.26793] [dict get $cml vce_ok] [dict get $cml reverse_vbe_ok]
 } {1 1 1 1 1 1 1 1}
