@@ -27,7 +27,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - An AC-coupled self-biased CML-to-CMOS converter rests at its trip point under a static LO and stores a start-up offset (duty cycle 60.7 %, HD3 about -32 dBc).
      - blocks hd3 and the linearity rows
      - Only the DC-coupled NMOS pair with a PMOS mirror load is used.
-     - Not built yet (``release1:cell:cml-to-cmos``).
+     - The lo bench (``eldtrim lo``) holds every converter output's duty cycle within 50 +/- 2 % and the LO and its complement within 50 mV of the rails under a static LO, at every corner, as goals of ``signoff/scpa.toml``. The schematic reads 49.2 to 51.5 % and under 1 uV. The layout is not drawn yet (``release1:cell:cml-to-cmos``).
    * - The residual HD3 applied the network's third-harmonic attenuation to a ratio measured at the load, which already holds it (9 dB too optimistic).
      - false margin on hd3_mc
      - The model's own network applies the attenuation once, and the linearity bench reads nothing from other benches.
@@ -229,3 +229,70 @@ A third fresh reviewer got the specification, the plan and the final point (R_op
      - ``doc/ratio_study.md``; ``size`` fails on a study made at another design point.
 
 The reviewer also found consistent: the network (2.350 pF, 4.607 fF, 13.31 nH, turns 0.8151) and the 9.1 dB third-harmonic attenuation at Q = 1, calibrated codes 83, 82 and 84 from a two-run phasor fit with HD3 of -60.3, -58.9 and -68.7 dBc there (the neighbouring codes read -49.0 to -56.7 dBc), summing loss of 1.253 to 1.264 dB, Pout of 7.18 to 7.32 dBm, INL at the calibrated codes a little below that at code 85 with its peak at the carry, DNL of +0.027 at the binary-to-thermometer step, about 23.5 mA in all at fast_cold and 19 % efficiency, LO edges of 80 ps that change neither INL nor current, binary cells within 2.5 % of the 16-unit cell in static resistance a unit, and settling within 5.5e-4 in H1 in 4 cycles. It noted that after the full-code calibration HD3 rises at lower codes (-50.2 dBc at code 127 and -47.3 dBc at code 64 at tt), which no row binds.
+
+LO path at schematic level
+--------------------------
+
+The LO path was sized on its own bench (``eldtrim lo``) at the three corners on the whole block, with the sizing table's values overridden one set at a time. Those runs were not kept in the project, and the figures below are theirs. The cases that changed the design are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The NAND2 LO inputs of one array take 170 fF, because each cell's chain is a whole number of unit chains. An attempt to size the 16-unit cell's drivers from its own switch cut this to 24 fF, but the smaller cells then stop at the minimum width and no longer switch with it. The ratio study at the design point that this gave (R_opt 60 ohm) read DNL at the carry of 0.31 to 0.88 LSB against the 0.25 LSB target.
+     - blocks dnl_carry
+     - The attempt was dropped, and the chain stays sixteen unit chains (plan change 5). The LO inverters are sized for current instead, with an LO edge of 120 ps, which moves the bottom-plate edges by under 1 ps in the model.
+     - ``doc/ratio_study.md`` at the chosen point (DNL 0.02 to 0.05 LSB).
+   * - With the LO inverters sized for a 30 ps edge into the estimated 270 fF, the LO path drew 1.61 to 1.75 mA a phase on the schematic, without any LO wiring, over the 1.25 mA goal.
+     - the lo_current goal
+     - The last inverter is sized for a 120 ps edge and the CML tail is 2 bias units (a load pole at twice the LO). With 100 fF of LO wiring a line in the bench the path draws 1.18 to 1.23 mA a phase.
+     - Goal ``spec.lo_current.schematic`` in ``signoff/scpa.toml``.
+   * - With a 2 um converter pair the converter's tail fell 37 mV below VDSAT at slow_hot whenever its output was low, because the pair's off side then carries the tail from the CML buffer's low level.
+     - the headroom goals
+     - The pair is 8 um and the bias unit 40 um x 0.5 um, which lowers both the pair's VGS and the tail's VDSAT. The tightest headroom is now 83 mV at slow_hot.
+     - Goals ``spec.lo_headroom.schematic`` and ``spec.lo_headroom_op.schematic``.
+   * - The duty cycle moved from 47.2 % at slow_hot to 51.9 % at fast_cold with a weak keeper, and it is set mostly by where the converter's output at balance sits against the first inverter's threshold.
+     - the duty goals
+     - The mirror PMOS is 1.5 um against the 8 um pair, and the keeper is 0.45 of the first inverters. The duty cycle is 49.3 to 51.6 % over the corners.
+     - Goals ``spec.lo_duty_min.schematic`` and ``spec.lo_duty_max.schematic``.
+   * - In the transient the CML tail carries 7 to 10 % more than at DC, because its drain moves at twice the LO frequency and couples into the bias line through the tail's gate-drain capacitance.
+     - the check-sizes comparison, and coupling between the phases
+     - A 10 um x 5 um MOS capacitor holds the bias line, and check-sizes holds the transient swing within 15 % (8 % off at tt).
+     - ``check-sizes`` row ``cml_swing_tran_v``.
+
+A fresh reviewer got the requirements, the plan, the netlists and the bench, and tried to break the LO path in its own runs, which were not kept in the project. It reproduced the bench's figures on the sources then in the tree. Its five faults, and what was done about each, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Under the kit's device mismatch (MOS, HBT and rppd libraries, seeds 1 to 8) the duty cycle of single outputs reads 46.9 to 54.6 % at tt and 47.9 to 55.1 % at fast_cold on the whole block. The converter's output swings slowly (about 3 V/ns rising), so a 5 mV threshold error in its mirror PMOS moves the duty cycle by about 0.5 %. A one-phase deck of the project at the final sizes reads 47.4 to 52.7 % over 8 seeds and the three corners.
+     - degrades hd3 and hd3_stretch under mismatch, which no row simulates
+     - None in this release. A larger mirror PMOS (3 um x 0.26 um) and a keeper of 0.8 left the spread as it was, and a second bias unit a converter tail moved the duty cycle by 8 % and would need the converter sized again. A faster converter or a duty-cycle correction is the next step, and the mismatch runs of the LO path are added to ``release1:study:monte-carlo``.
+     - ``release1:study:monte-carlo``.
+   * - At slow_hot with vdd_lo 5 % low (1.14 V) the duty cycle reads 47.99 % and the converter tail 34 mV above VDSAT, because the converter's tail follows the CML buffer's high level, which is vdd_lo.
+     - the LO path's margin to supply droop
+     - None. The specification holds every corner at 1.2 V.
+     - Not covered.
+   * - With the LO input's common mode at 0.95 V the CML tail at fast_cold sits 15 mV above VDSAT, because its headroom falls one for one with the common mode.
+     - the interface to the next release's phase interpolator
+     - None in this release, whose LO sources give 1.05 V. The interpolator must hold its output common mode within about 50 mV of 1.05 V (``release2:cell:phase-interpolator``).
+     - Not covered.
+   * - The bench put no LO wiring on the schematic, so its LO current (1.10 to 1.14 mA a phase) left out the 0.22 mA a phase that 100 fF a line adds.
+     - the lo_current goal passed by leaving out a load
+     - The bench puts the sizing table's wiring estimate (``lo_wiring``, 100 fF) on each of the four LO lines, and the LO path was resized to meet the goal with it (the case above).
+     - Goal ``spec.lo_current.schematic``; ``lo_run-2.7`` in ``tests/lo_run.test``.
+   * - The bench's operating points took phase B's sine at its value at t = 0, so the crossing state drove phase B at -173 mV and the state that held it high at +27 mV, a seventh of the intended 200 mV.
+     - false figures for phase B's static checks
+     - The static runs set the sines' amplitude to zero, print each state's input differential, and ``eldtrim lo`` fails unless each lies within 1 mV of 0 or of the full swing.
+     - ``lo-7.21`` to ``lo-7.23`` in ``tests/lo.test``.
+
+The reviewer also found consistent: the VCE (at most 0.96 V, 1.06 V at fast_cold with the input common mode at 0.95 V), VBE (never below +0.45 V), the VDSAT replica at the tails' current density, the rails under a static LO and with the LO frozen at either peak, the keeper's latch margin (it latches between 1.0 and 1.3 times the first inverters at slow_hot), the current accounting, bias line ripple of 1.5 to 3.6 mV, start-up with vdd_lo ramped at slow_hot, and the bench's duty window, delay sign and wrap. It noted that the switch chain adds 1.3 to 2.2 % to the duty cycle at the bottom plates, the same on both sides, that ``ilo_ma`` halves the one vdd_lo current and so cannot show an imbalance between the phases, and that with the LO absent every VCE equals vdd_lo, a BVCES case rather than BVCEO. It did not check an extracted netlist, start-up at fast_cold, more than 8 mismatch seeds, mismatch at slow_hot, the ibias tolerance, or frequencies other than 0.9 GHz.

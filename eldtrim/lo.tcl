@@ -7,7 +7,7 @@ package require eldtrim::sizes
 namespace eval ::eldtrim::lo {
     namespace export read_wave crossings duty delay_difference window mean extreme figures effort main cost
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable defaults {header {} netlist {} dir {} table spice/scpa_sizes.spice cycles 5 phase 85 code 255}
+    variable defaults {header {} netlist {} dir {} table spice/scpa_sizes.spice cycles 5 phase 85 code 255 wiring table}
 
     # LO drive and the block's bias
     variable freq 0.9e9
@@ -208,8 +208,19 @@ proc ::eldtrim::lo::figures {wave log vdd period cycles phase} {
     set op [dict create]
     foreach name {op_qa1_c op_qa2_c op_qb1_c op_qb2_c op_a_tail op_b_tail op_a_cp_tail op_a_cn_tail
             op_b_cp_tail op_b_cn_tail op_lo_a_p op_lo_a_n op_lo_b_p op_lo_b_n vdsat vdd_lo
-            high_a_lo high_a_lob low_b_lo low_b_lob low_a_lo low_a_lob high_b_lo high_b_lob} {
+            high_a_lo high_a_lob low_b_lo low_b_lob low_a_lo low_a_lob high_b_lo high_b_lob
+            crossing_a crossing_b high_a_in low_b_in low_a_in high_b_in} {
         dict set op $name [::eldtrim::handcalc::printed $log $name]
+    }
+
+    # Each static state must be driven as it claims: no differential at the
+    # crossing and the sine's full peak-to-peak swing when held high or low
+    variable amplitude
+    foreach {name wanted} [list crossing_a 0.0 crossing_b 0.0 high_a_in [expr {2.0 * $amplitude}] \
+            high_b_in [expr {2.0 * $amplitude}] low_a_in [expr {-2.0 * $amplitude}] low_b_in [expr {-2.0 * $amplitude}]] {
+        if {abs([dict get $op $name] - $wanted) > 1e-3} {
+            error [format "the static run drove %s at %.4f V, not %.4f V" $name [dict get $op $name] $wanted]
+        }
     }
     set times [dict get $wave time]
     set start [expr {($cycles - 1) * $period}]
@@ -329,8 +340,20 @@ proc ::eldtrim::lo::options {arguments} {
     return $options
 }
 
+# LO wiring a line in F: the sizing table's estimate, or --wiring in fF
+proc ::eldtrim::lo::wiring {options table} {
+    set value [dict get $options wiring]
+    if {$value eq "table"} {
+        return [::eldtrim::sizes::value $table lo_wiring]
+    }
+    if {![string is double -strict $value] || [string match -nocase *n* $value] || $value < 0} {
+        error "--wiring must be a capacitance in fF of zero or more, or table, not '$value'"
+    }
+    return [expr {$value * 1e-15}]
+}
+
 # Files that every run of the block needs: header, block, run parameters, bench
-proc ::eldtrim::lo::bench_files {header netlist table cycles phase code} {
+proc ::eldtrim::lo::bench_files {header netlist table cycles phase code wiring} {
     variable root
     variable freq
     variable common_mode
@@ -338,7 +361,8 @@ proc ::eldtrim::lo::bench_files {header netlist table cycles phase code} {
     variable ibias
     set run [list "* LO path bench run" \
         ".param freq = $freq" ".param cycles = $cycles" ".param phase = $phase" ".param code = $code" \
-        ".param common_mode = $common_mode" ".param amplitude = $amplitude" ".param ibias = $ibias" \
+        ".param common_mode = $common_mode" ".param amplitude = $amplitude" ".param swing = $amplitude" \
+        ".param ibias = $ibias" ".param lo_wiring = $wiring" \
         ".param ropt = [::eldtrim::sizes::value $table ropt]" \
         ".param l_series = [::eldtrim::sizes::value $table l_series]" \
         ".param replica_w = [::eldtrim::sizes::value $table bias_w]" \
@@ -359,14 +383,16 @@ proc ::eldtrim::lo::main {arguments} {
     set period [expr {1.0 / $freq}]
     set cycles [dict get $options cycles]
     set phase [dict get $options phase]
+    set wiring [wiring $options $table]
     set files [bench_files ".include [file normalize [dict get $options header]]\n" [dict get $options netlist] \
-        $table $cycles $phase [dict get $options code]]
+        $table $cycles $phase [dict get $options code] $wiring]
     set jobs {}
     foreach deck {lo_tran.sp lo_static.sp} {
         set text [::eldtrim::handcalc::slurp [file join $root benches eldtrim $deck]]
         lappend jobs [list [file join [dict get $options dir] [file rootname $deck]] $deck [concat $files [list $deck $text]]]
     }
-    puts "lo: one transient of $cycles cycles at phase code $phase and the operating points, one thread each"
+    puts [format "lo: one transient of %d cycles at phase code %d and the operating points, one thread each, %.0f fF of LO wiring a line" \
+        $cycles $phase [expr {$wiring * 1e15}]]
     set began [clock milliseconds]
     lassign [::eldtrim::kit::run_all $jobs] tran_log static_log
     set minutes [expr {([clock milliseconds] - $began) / 60000.0}]
@@ -417,7 +443,7 @@ proc ::eldtrim::lo::cost {arguments} {
     set table [::eldtrim::sizes::read [dict get $options table]]
     set cycles [dict get $options cycles]
     set files [bench_files [::eldtrim::kit::header [dict get $corners tt]] [dict get $options netlist] \
-        $table $cycles [dict get $options phase] [dict get $options code]]
+        $table $cycles [dict get $options phase] [dict get $options code] [wiring $options $table]]
     set deck [::eldtrim::handcalc::slurp [file join $root benches eldtrim block_cost.sp]]
     set jobs {}
     foreach {name solver} {default "* default solver\n" klu ".options klu\n"} {

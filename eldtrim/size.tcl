@@ -36,8 +36,8 @@ namespace eval ::eldtrim::size {
     # LO edge (10 to 90 %) that the last LO inverter gives into one array's
     # NAND2 inputs and the wiring estimate. Between 30 and 100 ps the
     # bottom-plate edges move by under 1 ps, so the LO inverters are sized
-    # for current rather than speed.
-    variable lo_edge 100e-12
+    # for the LO path's 1.25 mA a phase rather than for speed.
+    variable lo_edge 120e-12
     variable lo_path_ma 2.5
     variable bias_ma 0.1
     variable nominal_phase 85
@@ -54,7 +54,9 @@ namespace eval ::eldtrim::size {
     # CML buffer choices
     variable cml_swing 0.35
     variable cml_load_ff 50.0
-    variable cml_bandwidth 3.0
+    # The load pole sits at twice the LO, because the converter after the
+    # buffer is a comparator, and a third bias unit would cost 0.1 mA a phase
+    variable cml_bandwidth 2.0
     variable cml_nx 4
     variable cml_ibias 100e-6
     variable cml_common_mode 1.05
@@ -756,7 +758,7 @@ proc ::eldtrim::size::table {options chosen cml lo} {
     lappend lines ".param bias_cap_w = [microns [dict get $lo bias_cap_w]]"
     lappend lines ".param bias_cap_l = [microns [dict get $lo bias_cap_l]]"
     lappend lines ""
-    lappend lines "* CML-to-CMOS converter, its inverters and keeper"
+    lappend lines "* CML-to-CMOS converter, its inverters and keeper, and the LO wiring a line that they were sized for"
     lappend lines ".param conv_mirror = [dict get $lo converter_mirror]"
     lappend lines ".param conv_wn = [microns [dict get $lo converter_wn]]"
     lappend lines ".param conv_wp = [microns [dict get $lo converter_wp]]"
@@ -769,6 +771,7 @@ proc ::eldtrim::size::table {options chosen cml lo} {
     lappend lines ".param lo2_nfn = [dict get $lo driver_nfn]"
     lappend lines ".param lo2_wp = [microns [dict get $lo driver_wp]]"
     lappend lines ".param lo2_nfp = [dict get $lo driver_nfp]"
+    lappend lines [format ".param lo_wiring = %.1ff" [expr {[dict get $lo load_ff] - [dict get $lo nand_ff]}]]
     return "[join $lines \n]\n"
 }
 

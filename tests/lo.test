@@ -94,7 +94,8 @@ set op_point {op_qa1_c 1.10 op_qa2_c 1.10 op_qb1_c 1.10 op_qb2_c 1.10 op_a_tail 
     op_a_cp_tail 0.32 op_a_cn_tail 0.32 op_b_cp_tail 0.32 op_b_cn_tail 0.32
     op_lo_a_p 1.05 op_lo_a_n 1.05 op_lo_b_p 1.05 op_lo_b_n 1.05 vdsat 0.15 vdd_lo 1.2
     high_a_lo 1.19 high_a_lob 0.01 low_b_lo 0.02 low_b_lob 1.18
-    low_a_lo 0.005 low_a_lob 1.195 high_b_lo 1.17 high_b_lob 0.0}
+    low_a_lo 0.005 low_a_lob 1.195 high_b_lo 1.17 high_b_lob 0.0
+    crossing_a 0.0 crossing_b 0.0002 high_a_in 0.2 low_b_in -0.2 low_a_in -0.2 high_b_in 0.1995}
 
 # Write the log among lines of simulator output, with some values replaced
 proc bench_log {args} {
@@ -497,5 +498,20 @@ test lo-7.19 {a missing or short waveform fails} {
 test lo-7.20 {a stuck LO output fails} {
     failure {bench_figures lob_b [lrepeat $count 1.2]}
 } {expected one rising and one falling crossing of 0.6 V in the period, found 0}
+
+# The static states must be driven at 0 and at +/- 0.2 V, within 1 mV
+test lo-7.21 {a static state driven 1.1 mV off its level fails, in either phase and sense} {
+    list [failure {eldtrim::lo::figures $nominal [bench_log crossing_b 0.0011] $vdd $period $cycles $phase}] \
+        [failure {eldtrim::lo::figures $nominal [bench_log high_a_in 0.1989] $vdd $period $cycles $phase}] \
+        [failure {eldtrim::lo::figures $nominal [bench_log low_b_in -0.1989] $vdd $period $cycles $phase}]
+} {{the static run drove crossing_b at 0.0011 V, not 0.0000 V} {the static run drove high_a_in at 0.1989 V, not 0.2000 V} {the static run drove low_b_in at -0.1989 V, not -0.2000 V}}
+
+test lo-7.22 {phase B held at a sixth of its swing, as a sine's value at t = 0 would give, fails} {
+    failure {eldtrim::lo::figures $nominal [bench_log high_b_in 0.027] $vdd $period $cycles $phase}
+} {the static run drove high_b_in at 0.0270 V, not 0.2000 V}
+
+test lo-7.23 {a state 0.9 mV off its level passes} {
+    dict exists [eldtrim::lo::figures $nominal [bench_log crossing_a -0.0009 low_a_in -0.2009] $vdd $period $cycles $phase] rail_mv
+} 1
 
 cleanupTests

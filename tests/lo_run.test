@@ -29,13 +29,12 @@ foreach name {scpa_sizes.spice scpa_bias.spice cml_buffer.spice cml_to_cmos.spic
 set log [eldtrim::kit::run $work lo_path_run.sp $files]
 set wave [eldtrim::lo::read_wave [file join $work lo_path.txt] {lo lob i_lo}]
 set period [expr {1.0 / 0.9e9}]
-set start [eldtrim::handcalc::printed $log rise_first]
-set duty [eldtrim::lo::duty [dict get $wave time] [dict get $wave lo] 0.6 $start $period]
+set duty [eldtrim::lo::duty [dict get $wave time] [dict get $wave lo] 0.6 [expr {4 * $period}] $period]
 set current [expr {-[eldtrim::lo::mean [dict get $wave time] [dict get $wave i_lo] [expr {4 * $period}] [expr {5 * $period}]]}]
 puts [format "lo_run: duty %.4f %% against %.4f %%, current %.5f mA against %.5f mA" $duty \
     [eldtrim::handcalc::printed $log duty_meas] [expr {1e3 * $current}] [expr {-1e3 * [eldtrim::handcalc::printed $log current_meas]}]]
 
-# A window that starts on the rising edge must give the same duty as ngspice's crossings
+# The last whole cycle must give the duty of ngspice's crossings in it
 test lo_run-1.1 {the duty cycle agrees with ngspice's crossings within 0.05 %} {
     expr {abs($duty - [eldtrim::handcalc::printed $log duty_meas]) < 0.05}
 } 1
@@ -73,5 +72,12 @@ test lo_run-2.5 {a subcircuit defined twice fails} {
 test lo_run-2.6 {the project's top netlist has the ports of the plan} {
     join [dict get [eldtrim::netlist::subcircuits [eldtrim::handcalc::slurp spice/scpa.spice]] scpa]
 } {lo_a_p lo_a_n lo_b_p lo_b_n th[14] th[13] th[12] th[11] th[10] th[9] th[8] th[7] th[6] th[5] th[4] th[3] th[2] th[1] th[0] bin[3] bin[2] bin[1] bin[0] ibias out_p out_n vdd_pa vdd vdd_lo vss}
+
+test lo_run-2.7 {the LO wiring from the table, in fF, and a bad value} {
+    set table {lo_wiring 1e-13}
+    list [eldtrim::lo::wiring {wiring table} $table] [eldtrim::lo::wiring {wiring 50} $table] \
+        [failure {eldtrim::lo::wiring {wiring 5O} $table}] [failure {eldtrim::lo::wiring {wiring -1} $table}] \
+        [failure {eldtrim::lo::wiring {wiring table} {}}]
+} {1e-13 5e-14 {--wiring must be a capacitance in fF of zero or more, or table, not '5O'} {--wiring must be a capacitance in fF of zero or more, or table, not '-1'} {the sizing table has no lo_wiring}}
 
 cleanupTests

@@ -123,27 +123,27 @@ test size-2.7 {a cell matched to the 16-unit reference} {
         [expr {[dict get $narrow sw_wn] < [dict get $plain sw_wn]}]
 } {2.0 6.0 0.6 1}
 
-# 50 fF at three times 0.9 GHz wants 1178.94 ohm. 0.35 V over that is 2.97
-# times the 100 uA bias, so the mirror is 3, the tail 300 uA and the load 1166.67 ohm.
+# 50 fF at twice 0.9 GHz wants 1768.4 ohm. 0.35 V over that is 1.98 times
+# the 100 uA bias, so the mirror is 2, the tail 200 uA and the load 1750 ohm.
 test size-3.1 {the CML tail, mirror and load} {
     set cml [eldtrim::size::cml $options]
-    list [near [dict get $cml rload_wanted] 1178.94] [dict get $cml mirror] [near [dict get $cml tail] 300e-6] \
-        [near [dict get $cml rload] 1166.67]
-} {1 3 1 1}
+    list [near [dict get $cml rload_wanted] 1768.4] [dict get $cml mirror] [near [dict get $cml tail] 200e-6] \
+        [near [dict get $cml rload] 1750.0]
+} {1 2 1 1}
 
-# The 1166.67 ohm load is (1166.67 - 70) / 256 = 4.28 um of rppd. At VBE
-# 0.8 V the emitters sit at 1.15 - 0.8 = 0.35 V, the off collector at 1.2 V
-# (VCE 0.85 V), the on collector at 1.2 - 0.3 mA x 1165.7 ohm = 0.85 V
-# (VCE 0.50 V) and the off base at 0.95 V (reverse VBE -0.60 V). At the
-# crossing each device takes 150 uA at a VBE 25.865 mV x ln 2 = 17.93 mV
-# lower, so the emitters fall to 1.05 - 0.78207 = 0.26793 V.
+# The 1750 ohm load is (1750 - 70) / 256 = 6.56 um of rppd. At VBE 0.8 V
+# the emitters sit at 1.15 - 0.8 = 0.35 V, the off collector at 1.2 V (VCE
+# 0.85 V), the on collector at 1.2 - 0.2 mA x 1749.4 ohm = 0.85 V (VCE
+# 0.50 V) and the off base at 0.95 V (reverse VBE -0.60 V). At the crossing
+# each device takes 100 uA at a VBE 25.865 mV x ln 2 = 17.93 mV lower, so
+# the emitters fall to 1.05 - 0.78207 = 0.26793 V.
 proc corner_figures {vbe} {
     return [dict create npn_vbe_v $vbe rppd_ohm_um 256.0 rppd_ends_ohm 70.0 temp 27]
 }
 test size-3.2 {the npn13G2 voltages of one corner} {
     set cml [eldtrim::size::cml_corners $options [eldtrim::size::cml $options] [dict create tt [corner_figures 0.8]]]
     set bound [dict get $cml corners tt]
-    list [near [dict get $cml rppd_length] 4.28 1e-3] [near [dict get $bound tail_v] 0.35] [near [dict get $bound vce_off] 0.85] \
+    list [near [dict get $cml rppd_length] 6.56 1e-3] [near [dict get $bound tail_v] 0.35] [near [dict get $bound vce_off] 0.85] \
         [near [dict get $bound vce_on] 0.50 2e-3] [near [dict get $bound reverse_vbe] -0.60] \
         [near [dict get $bound tail_min_v] 0.26793] [dict get $cml vce_ok] [dict get $cml reverse_vbe_ok]
 } {1 1 1 1 1 1 1 1}

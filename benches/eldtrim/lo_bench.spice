@@ -57,7 +57,13 @@ rtop_n out_n 0 1g
 xreplica replica replica 0 0 sg13_lv_nmos w={replica_w} l={replica_l} ng={replica_ng} m=1
 ireplica 0 replica {ibias}
 
-* Carry the frequency, cycle count and LO amplitude into the control section
+* LO wiring estimate on each LO line, for the schematic, which holds none
+clo_a xdut.xa.lo 0 {lo_wiring}
+clob_a xdut.xa.lob 0 {lo_wiring}
+clo_b xdut.xb.lo 0 {lo_wiring}
+clob_b xdut.xb.lob 0 {lo_wiring}
+
+* Carry the frequency, cycle count and LO swing into the control section
 vfreq freq_value 0 {freq}
-vamplitude amplitude_value 0 {amplitude}
+vamplitude amplitude_value 0 {swing}
 vcycles cycles_value 0 {cycles}

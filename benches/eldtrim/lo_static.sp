@@ -7,8 +7,18 @@ LO path operating points of the SCPA sub-array
 .control
 set num_threads=1
 
+* Stop the sines, so that every operating point sees only the DC sources
+* A sine source's operating point is its value at t = 0, which for phase B
+* is not its crossing.
+alterparam amplitude = 0
+reset
+
 * LO at its crossing: the pair's operating point and the replica's VDSAT
 op
+let crossing_a = v(lo_a_p) - v(lo_a_n)
+echo "crossing_a = $&crossing_a"
+let crossing_b = v(lo_b_p) - v(lo_b_n)
+echo "crossing_b = $&crossing_b"
 let op_qa1_c = v(xdut.xa.cml_n)
 echo "op_qa1_c = $&op_qa1_c"
 let op_qa2_c = v(xdut.xa.cml_p)
@@ -52,6 +62,10 @@ alter vsa_n dc = $level_low
 alter vsb_p dc = $level_low
 alter vsb_n dc = $level_high
 op
+let high_a_in = v(lo_a_p) - v(lo_a_n)
+echo "high_a_in = $&high_a_in"
+let low_b_in = v(lo_b_p) - v(lo_b_n)
+echo "low_b_in = $&low_b_in"
 let high_a_lo = v(xdut.xa.lo)
 echo "high_a_lo = $&high_a_lo"
 let high_a_lob = v(xdut.xa.lob)
@@ -67,6 +81,10 @@ alter vsa_n dc = $level_high
 alter vsb_p dc = $level_high
 alter vsb_n dc = $level_low
 op
+let low_a_in = v(lo_a_p) - v(lo_a_n)
+echo "low_a_in = $&low_a_in"
+let high_b_in = v(lo_b_p) - v(lo_b_n)
+echo "high_b_in = $&high_b_in"
 let low_a_lo = v(xdut.xa.lo)
 echo "low_a_lo = $&low_a_lo"
 let low_a_lob = v(xdut.xa.lob)

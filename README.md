@@ -2,15 +2,15 @@
 
 eldtrim sizes, simulates and calibrates switched-capacitor RF power DACs on IHP SG13G2. It is proved on one block, the harmonic-rejecting SCPA sub-array of the I/Q RF power DAC in "A 65nm CMOS I/Q RF Power DAC with 24 - 42dB 3rd Harmonic Cancellation and up to 18dB Mixed-Signal Filtering" (Circuit Implementation), redrawn at 1.2 V. Two SCPA arrays take the same 8-bit amplitude code with LO phases 60 degrees apart and share their top plates, so the third harmonic cancels at the output while the fundamental loses 1.25 dB.
 
-This release holds the sizing of the block and the central cells of the array. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each cell is drawn by a Magic Tcl generator, extracted with wire resistance and capacitance, and simulated by its bench on the extracted netlist. The sub-array itself, its LO path and its benches against the specification are not built yet, and `signoff/pending` lists each missing part.
+This release holds the sizing of the block, the netlists of the whole sub-array with its LO path, and the central cells of the array in layout. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each drawn cell is extracted with wire resistance and capacitance and simulated by its bench on the extracted netlist. The LO path is proved at schematic level on the whole block. The layout of the sub-array and its benches against the specification are not built yet, and `signoff/pending` lists each missing part.
 
 ## Set-up
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), Magic, KLayout, ngspice, tclsh 8.6 with tcltest, make, and the sign-off command `signoff`, which judges the project and is not part of it.
 
 ```
-make        # sizes the block, builds every netlist and layout from source into build/ and prints a summary
-make test   # runs the tests
+make build  # sizes the block, loads every netlist, builds every layout into build/ and prints a summary
+make test   # builds, then runs the tests
 ```
 
 `signoff run signoff/scpa.toml` then runs the kit's DRC, LVS and extraction on every cell and every bench at every corner. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`, and `.ci/run` prints that list on every run.
@@ -25,7 +25,9 @@ make test   # runs the tests
 | series inductance, transformer | L = 1 / ((2 pi f)^2 C), turns sqrt(100 ohm / (2 R_opt)) |
 | switch NMOS a unit | on-resistance times unit capacitance at a stated fraction of the LO period |
 | driver chain | the 16-unit cell is sixteen unit chains at a fan-out of 4 in gate charge, predriver PMOS/NMOS for equal edges; every smaller cell is matched to it stage by stage at its own finger widths |
-| CML buffer | load for a pole at 4 f into 50 fF, tail for a 0.35 V swing, mirror from the 100 uA ibias, VCE and reverse VBE at the input's peak and zero crossing |
+| CML buffer | load for a pole at 2 f into 50 fF, tail for a 0.35 V swing, mirror from the 100 uA ibias, VCE and reverse VBE at the input's peak and zero crossing |
+| LO inverters | the last for a 120 ps LO edge into one array's 19 NAND2 inputs (170 fF) and 100 fF of wiring, the first at a fan-out of 4, a keeper of 0.45 of the first between the two polarities |
+| converter and bias | one 100 uA bias unit (40 um x 0.5 um) a converter tail, an 8 um NMOS pair and a 1.5 um PMOS mirror, and a MOS capacitor on the bias line |
 
 The behavioural model (`eldtrim/model.tcl`) replaces each side of the array with its Thevenin equivalent and solves the loop of the stated network exactly between the bottom-plate edges, which it ramps over the chain's derived edges. It gives the complex H1 and H3 of the load voltage for any amplitude and phase code, 256 codes in about 0.2 s. `size` searches R_opt, switch width and PMOS/NMOS ratio with it, and keeps the design of highest efficiency that reaches 6.5 dBm and 27 mA at tt with a switch edge within 4 % of the period. The model's first-order bow does not hold at 60 degrees, so the PMOS/NMOS ratio comes from `tclsh eldtrim/eldtrim.tcl study-ratio`, which runs the transistor-level array (`benches/eldtrim/array.sp`) at codes 127, 128 and 255 at every corner and writes `doc/ratio_study.md`. `size` fails when the study was run at another design point or misses 0.6 LSB. The study runs outside CI.
 
@@ -44,13 +46,50 @@ The chosen design, from `make` and the study in `doc/ratio_study.md`, which runs
 | switches and predrivers, model (mA) | 19.2 | 19.2 | 19.2 |
 | switches and predrivers, transistor-level (mA) | 19.4 | 19.0 | 19.6 |
 | total with the LO path budget, model (mA) | 22.9 | 22.9 | 22.9 |
-| CML tail node, peak / zero crossing (V) | 0.36 / 0.28 | 0.45 / 0.37 | 0.30 / 0.22 |
+| CML tail node, peak / zero crossing, hand (V) | 0.38 / 0.30 | 0.48 / 0.40 | 0.32 / 0.23 |
 
 The paper's two figures are recomputed as well: the 60 degree summing loss 20 log10(cos 30) = -1.249 dB, and the two-tap notches fs / (2N) = 31.25 MHz and 41.67 MHz at 500 MS/s. Bad input (a supply, load, frequency or Q at or below zero, a value that is not a number, an unknown option, bits that do not split 4 + 4) stops `size` with a message and exit code 1 before anything is written.
 
-`tclsh eldtrim/eldtrim.tcl check-sizes` runs the project's own netlists at tt and compares the derived figures with simulation: the unit capacitance by an AC run within 0.5 %, each switch cell's on-resistance in both states by operating points within 3 %, and the k1 cell's bottom-plate rise and fall into one unit within 20 %. The CML buffer has no netlist yet, so its figures are not compared.
+`tclsh eldtrim/eldtrim.tcl check-sizes` runs the project's own netlists at tt and compares the derived figures with simulation: the unit capacitance by an AC run within 0.5 %, each switch cell's on-resistance in both states by operating points within 3 %, the k1 cell's bottom-plate rise and fall into one unit within 20 %, and the CML buffer's tail current and static swing within 10 %. The swing at the input's peak in a 0.9 GHz transient is held within 15 %, because the tail carries about 7 % more in the transient than at DC (its drain moves at twice the LO frequency and couples into the bias line).
 
 `make test` holds the model against two simulations of the sized array at tt (`tests/model.test`). Against an ideal-switch array in ngspice with the same unit resistances it agrees within 0.02 % in amplitude and 0.014 LSB in INL at code 127 (-0.408 against -0.394 LSB). With 0.5 ohm on each rail it reads +0.170 LSB against +0.120 LSB, because its first-order rail term leaves out the rail's share of the edges. Against the transistor-level array it reads 0.32 % more amplitude at codes 127 and 128 and 0.67 % more at 255, and 1.1 % less current, but INL at 127 of -0.05 LSB where the array reads +0.39 LSB. `tests/known_misses` lists the cases that miss their limits.
+
+## Netlists
+
+Every netlist in `spice/` is written by hand and takes its sizes from `spice/scpa_sizes.spice`. `make build` loads each of them in ngspice at tt with the table just written (`tclsh eldtrim/eldtrim.tcl netlists`), so a missing subcircuit, parameter or model fails the build.
+
+| subcircuit | file | contents | ports |
+|---|---|---|---|
+| scpa_switch_k1 to scpa_switch_k16 | scpa_switch.spice | one parameterised chain (NAND2, two-inverter predriver, switch inverter on vdd_pa) for 1, 2, 4, 8 and 16 units | lo, d, bp, vdd, vdd_pa, vss |
+| scpa_array | scpa_array.spice | one side of one phase: 15 thermometer cells of 16 units, binary cells of 1, 2, 4 and 8 units, each unit its own cap_cmim, and 69 dummies (the layout's ring of 68 around the 16 x 16 grid and its one free place) | lo, th[14:0], bin[3:0], top, vdd, vdd_pa, vss |
+| cml_buffer | cml_buffer.spice | npn13G2 pair (Nx 4) on 1750 ohm rppd loads, tail of 2 bias units | inp, inn, outp, outn, nbias, vdd_lo, vss |
+| cml_to_cmos | cml_to_cmos.spice | a DC-coupled NMOS pair on a PMOS mirror for each polarity, on one bias unit each, then two inverters a polarity with a keeper between the first inverters | inp, inn, lo, lob, nbias, vdd_lo, vss |
+| scpa_bias | scpa_bias.spice | the diode-connected bias unit that sinks ibias, and a MOS capacitor on its gate line | ibias, vss |
+| scpa_phase | scpa_phase.spice | one phase: buffer, converter, the P array on the LO and the N array on its complement | lo_p, lo_n, th[14:0], bin[3:0], top_p, top_n, nbias, vdd, vdd_pa, vdd_lo, vss |
+| scpa | scpa.spice | the sub-array: the bias and phases A and B (the same subcircuit) on tied top plates | lo_a_p, lo_a_n, lo_b_p, lo_b_n, th[14:0], bin[3:0], ibias, out_p, out_n, vdd_pa, vdd, vdd_lo, vss |
+
+The LO path runs on vdd_lo, so that its current can be read on the extracted block. Phase B's LO lags phase A's by the phase code times 360/512 degrees.
+
+## LO path bench
+
+`tclsh eldtrim/eldtrim.tcl lo` is the bench `lo` of `signoff/scpa.toml`. It runs on the scpa cell at each corner: one 5-cycle transient at full code with phase A at 0 degrees and phase B at code 85 (59.77 degrees), both LO inputs sines of 400 mVppd at 1.05 V common mode from t = 0, the outputs into the series inductors and 2 x R_opt across them; and operating points with the sines stopped, at the LO's zero crossing and with each phase held at the sine's peak, high and then low. The bench fails unless each static state is driven within 1 mV of its level. Figures come from node voltages and source currents. Tail headroom is each tail node's least voltage less the VDSAT of a replica bias unit in the bench at the same corner.
+
+The schematic holds no LO wiring, so the bench puts the sizing table's estimate (`lo_wiring`, 100 fF) on each of the four LO lines. The bench is for the schematic. On the extracted block the rf bench will print the same figures from its own runs.
+
+The table gives the schematic at each corner, from `signoff run signoff/scpa.toml`. The plan's targets are goals of `signoff/scpa.toml`, held to the worst corner.
+
+| figure | target | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| duty cycle of the four converter outputs (%) | 48 to 52 | 50.70 to 50.78 | 49.31 to 49.38 | 51.52 to 51.60 |
+| LO and complement from their rails, static LO (mV) | at most 50 | 0.0001 | 0.0008 | 0.0002 |
+| largest npn13G2 VCE (V) | at most 1.2 | 0.89 | 0.78 | 0.96 |
+| least npn13G2 VBE (V) | at least -0.4 | 0.57 | 0.48 | 0.63 |
+| tail headroom over VDSAT, transient / operating point (mV) | at least 50 | 163 / 163 | 83 / 214 | 121 / 121 |
+| vdd_lo current a phase, with the wiring estimate (mA) | at most 1.25 | 1.195 | 1.178 | 1.227 |
+| phase B's LO less its lag (ps) | | -2.4 | -2.2 | -2.9 |
+| block current, vdd + vdd_pa + vdd_lo + ibias (mA) | | 20.90 | 20.60 | 21.23 |
+
+The duty cycle holds at the corners but not under device mismatch: a review read 46.9 to 54.6 % at tt over 8 mismatch seeds, and `signoff/pending` holds the mismatch runs of the LO path. The CML tail's headroom falls one for one with the LO's common mode, so the LO source must hold 1.05 V within about 50 mV.
 
 ## Cells
 
@@ -61,7 +100,7 @@ The paper's two figures are recomputed as well: the 60 degree summing loss 20 lo
 | scpa_switch_k1, scpa_switch_k16 | NAND2 gating of the LO with the data line, a two-inverter predriver and the switch inverter on vdd_pa, for 1 and 16 units | lo, d, bp, vdd, vdd_pa, vss |
 | scpa_slice16 | scpa_switch_k16 driving 4 x 4 units, with 12 dummies on three sides | lo, d, bp, top, vdd, vdd_pa, vss |
 
-The predriver has two inverters, so a cell whose data line is low holds its bottom plate at vss and stays in the capacitive divider. Every size is in `spice/scpa_sizes.spice`, which `eldtrim size` writes and the netlists and layout generators read (through `eldtrim/sizes.tcl`). It also holds the sizes of the 2, 4 and 8-unit cells and of the CML buffer, which no netlist uses yet.
+The predriver has two inverters, so a cell whose data line is low holds its bottom plate at vss and stays in the capacitive divider. Every size is in `spice/scpa_sizes.spice`, which `eldtrim size` writes and the netlists and layout generators read (through `eldtrim/sizes.tcl`).
 
 ## Slice bench
 
@@ -85,8 +124,8 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 
 | folder | contents |
 |---|---|
-| eldtrim/ | Tcl packages and the command line: kit figures, sizing, the behavioural model, check-sizes, the ratio study, the sizing table reader and the hand calculation |
-| spice/ | hand-written netlists of the cells, and the sizing table that `eldtrim size` writes |
+| eldtrim/ | Tcl packages and the command line: kit figures, sizing, the behavioural model, check-sizes, the ratio study, the LO path bench, the netlist load check, the sizing table reader and the hand calculation |
+| spice/ | hand-written netlists of the cells, the arrays, the LO path and the whole sub-array, and the sizing table that `eldtrim size` writes |
 | layout/ | Magic Tcl generators and the layout summary |
 | benches/ | ngspice decks; `benches/eldtrim/` holds the decks that eldtrim runs, and `benches/review/` the short decks that back the design review |
 | signoff/ | `scpa.toml`, the locked `scpa.limits.toml` and `pending` |
