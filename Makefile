@@ -55,3 +55,12 @@ test: build
 
 clean:
 	rm -rf build
+
+# RC stand-in of the whole block, for the benches' transient settings (outside CI)
+.PHONY: standin
+standin: build/gds/scpa_standin.gds
+	signoff extract signoff/standin.toml scpa_standin
+
+build/gds/scpa_standin.gds: layout/scpa_standin.tcl build/gds/scpa_slice16.gds layout/common.tcl
+	@mkdir -p build/gds build/mag build/log
+	CELL=scpa_standin $(MAGIC) layout/scpa_standin.tcl > build/log/scpa_standin.log 2>&1 || (tail -20 build/log/scpa_standin.log; exit 1)

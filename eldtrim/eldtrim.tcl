@@ -8,6 +8,7 @@ package require eldtrim::check
 package require eldtrim::study
 package require eldtrim::lo
 package require eldtrim::netlist
+package require eldtrim::transient
 
 # Print the usage and leave
 proc usage {{status 2}} {
@@ -19,6 +20,8 @@ proc usage {{status 2}} {
     puts stderr "       tclsh eldtrim/eldtrim.tcl lo \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--table FILE]"
     puts stderr "           \[--cycles N] \[--phase CODE] \[--code CODE]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl netlists NETLIST..."
+    puts stderr "       tclsh eldtrim/eldtrim.tcl transient-study \[--search {SETTING FIRST LAST}] \[--hd3 CODE] \[--settings LIST]"
+    puts stderr "           \[--start SETTING] \[--cycles N] \[--width N] \[--reuse 1] \[--output FILE] \[--netlist FILE]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl block-cost \[--cycles N] \[--table FILE] \[--netlist FILE] \[--dir FOLDER]"
     exit $status
 }
@@ -45,6 +48,9 @@ proc main {arguments} {
         }
         netlists {
             set code [catch {eldtrim::netlist::main $rest} message]
+        }
+        transient-study {
+            set code [catch {eldtrim::transient::study $rest} message]
         }
         help - -h - --help {
             usage 0

@@ -4,6 +4,7 @@ package require eldtrim::handcalc
 
 namespace eval ::eldtrim::kit {
     namespace export corners header run run_all devices
+    variable pool {}
     variable kit ihp-sg13g2
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corner_keys {name process vdd temp res cap hbt}
@@ -143,13 +144,17 @@ proc ::eldtrim::kit::prepare {folder files} {
 }
 
 # Start ngspice on a deck in its folder and return the open pipe
+# ngspice writes its output into run.log, and only its banner and any
+# message of its own come through the pipe. A run whose whole output went
+# through the pipe stalled once the pipe filled, until the run before it in
+# the batch had been read to its end.
 proc ::eldtrim::kit::start {folder deck} {
     global env
     variable kit
     set env(PDK) $kit
     set here [pwd]
     cd $folder
-    set failed [catch {open |[list ngspice -b $deck 2>@1] r} pipe]
+    set failed [catch {open |[list ngspice -b -o run.log $deck 2>@1] r} pipe]
     cd $here
     if {$failed} {
         error "ngspice could not be started: $pipe"
@@ -158,12 +163,14 @@ proc ::eldtrim::kit::start {folder deck} {
 }
 
 # Wait for a run and return its log, or fail on any sign of a broken run
-proc ::eldtrim::kit::finish {pipe folder} {
-    set log [read $pipe]
+proc ::eldtrim::kit::finish {pipe folder {console {}}} {
+    append console [read $pipe]
     set status [catch {close $pipe} message]
-    set channel [open [file join $folder run.log] w]
-    puts -nonewline $channel $log
-    close $channel
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        error "ngspice left no log in $folder: [lindex [split [string trim $console] \n] end]"
+    }
+    set log "$console\n[::eldtrim::handcalc::slurp $path]"
     if {$status} {
         error "ngspice failed in $folder: [lindex [split [string trim $message] \n] 0]"
     }
@@ -184,33 +191,57 @@ proc ::eldtrim::kit::run {folder deck files} {
 
 # Run several decks side by side, one ngspice thread each
 # Jobs are {folder deck files} triples; returns the logs in the same order.
-# At most width runs go at once, in the order given.
+# At most width runs go at once, and the next starts as soon as any ends.
 proc ::eldtrim::kit::run_all {jobs {width 0}} {
+    variable pool
     if {$width <= 0} {
         set width [llength $jobs]
     }
-    set logs {}
+    set pool [dict create running 0 ended 0]
+    set logs [lrepeat [llength $jobs] {}]
     set problems {}
-    for {set first 0} {$first < [llength $jobs]} {incr first $width} {
-        set batch [lrange $jobs $first [expr {$first + $width - 1}]]
-        set pipes {}
-        foreach job $batch {
-            lassign $job folder deck files
+    set next 0
+    while {[dict get $pool ended] < [llength $jobs]} {
+        while {[dict get $pool running] < $width && $next < [llength $jobs]} {
+            lassign [lindex $jobs $next] folder deck files
             prepare $folder $files
-            lappend pipes [start $folder $deck]
+            set pipe [start $folder $deck]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list ::eldtrim::kit::drain $pipe $next]
+            dict set pool pipe$next $pipe
+            dict set pool console$next {}
+            dict incr pool running
+            incr next
         }
-        foreach job $batch pipe $pipes {
-            if {[catch {finish $pipe [lindex $job 0]} log]} {
+        vwait ::eldtrim::kit::pool
+        foreach index [dict keys [dict filter $pool key done*]] {
+            set number [string range $index 4 end]
+            set folder [lindex $jobs $number 0]
+            if {[catch {finish [dict get $pool pipe$number] $folder [dict get $pool console$number]} log]} {
                 lappend problems $log
                 set log {}
             }
-            lappend logs $log
+            lset logs $number $log
+            set pool [dict remove $pool $index pipe$number console$number]
+            dict incr pool running -1
+            dict incr pool ended
         }
     }
     if {[llength $problems]} {
         error [join $problems \n]
     }
     return $logs
+}
+
+# Read what a running ngspice prints, and mark it done at the end
+proc ::eldtrim::kit::drain {pipe number} {
+    variable pool
+    dict append pool console$number [read $pipe]
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        fconfigure $pipe -blocking 1
+        dict set pool done$number 1
+    }
 }
 
 # Read the named figures out of a log
