@@ -144,17 +144,13 @@ proc ::eldtrim::kit::prepare {folder files} {
 }
 
 # Start ngspice on a deck in its folder and return the open pipe
-# ngspice writes its output into run.log, and only its banner and any
-# message of its own come through the pipe. A run whose whole output went
-# through the pipe stalled once the pipe filled, until the run before it in
-# the batch had been read to its end.
 proc ::eldtrim::kit::start {folder deck} {
     global env
     variable kit
     set env(PDK) $kit
     set here [pwd]
     cd $folder
-    set failed [catch {open |[list ngspice -b -o run.log $deck 2>@1] r} pipe]
+    set failed [catch {open |[list ngspice -b $deck 2>@1] r} pipe]
     cd $here
     if {$failed} {
         error "ngspice could not be started: $pipe"
@@ -163,14 +159,12 @@ proc ::eldtrim::kit::start {folder deck} {
 }
 
 # Wait for a run and return its log, or fail on any sign of a broken run
-proc ::eldtrim::kit::finish {pipe folder {console {}}} {
-    append console [read $pipe]
+proc ::eldtrim::kit::finish {pipe folder {log {}}} {
+    append log [read $pipe]
     set status [catch {close $pipe} message]
-    set path [file join $folder run.log]
-    if {![file readable $path]} {
-        error "ngspice left no log in $folder: [lindex [split [string trim $console] \n] end]"
-    }
-    set log "$console\n[::eldtrim::handcalc::slurp $path]"
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $log
+    close $channel
     if {$status} {
         error "ngspice failed in $folder: [lindex [split [string trim $message] \n] 0]"
     }
@@ -192,6 +186,8 @@ proc ::eldtrim::kit::run {folder deck files} {
 # Run several decks side by side, one ngspice thread each
 # Jobs are {folder deck files} triples; returns the logs in the same order.
 # At most width runs go at once, and the next starts as soon as any ends.
+# Every pipe is read as its run prints, because a run whose pipe filled
+# stalled until the runs before it in the list had been read to their end.
 proc ::eldtrim::kit::run_all {jobs {width 0}} {
     variable pool
     if {$width <= 0} {

@@ -12,8 +12,10 @@ namespace eval ::eldtrim::transient {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Settings that every bench of the block reads
-    # The study in doc/transient_cost.rst chose them; change them only with it.
-    variable chosen {maxstep 5e-12 solver default reltol {} cycles 5 start rest}
+    # The study in doc/transient_cost.rst chose them; change them only with
+    # it. Five cycles from rest keep one cycle over the fewest that settled
+    # at every corner.
+    variable chosen {maxstep 5e-12 solver klu reltol {} cycles 5 start rest}
 
     # Samples a period for the DFT, and the LO frequency
     variable samples 1000
@@ -309,6 +311,7 @@ proc ::eldtrim::transient::options {arguments} {
 }
 
 # Run a list of jobs, or read back the logs of runs already made
+# A log is taken again only if its run reached its resource listing.
 proc ::eldtrim::transient::run_jobs {jobs width reuse} {
     if {!$reuse} {
         return [::eldtrim::kit::run_all $jobs $width]
@@ -317,7 +320,7 @@ proc ::eldtrim::transient::run_jobs {jobs width reuse} {
     set missing {}
     foreach job $jobs {
         set path [file join [lindex $job 0] run.log]
-        if {[file readable $path]} {
+        if {[file readable $path] && [regexp -line {^Total analysis time} [::eldtrim::handcalc::slurp $path]]} {
             lappend logs [::eldtrim::handcalc::slurp $path]
         } else {
             lappend missing $job

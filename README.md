@@ -91,6 +91,26 @@ The table gives the schematic at each corner, from `signoff run signoff/scpa.tom
 
 The duty cycle holds at the corners but not under device mismatch: a review read 46.9 to 54.6 % at tt over 8 mismatch seeds, and `signoff/pending` holds the mismatch runs of the LO path. The CML tail's headroom falls one for one with the LO's common mode, so the LO source must hold 1.05 V within about 50 mV.
 
+## Transient settings
+
+Every transient bench reads its maximum step, solver, cycle count and start from one place, the variable `chosen` in `eldtrim/transient.tcl`, and samples the load at exactly a thousandth of the LO period so that `eldtrim/dft.tcl` takes H1, H2 and H3 over whole periods. A run is an error unless its last two cycles agree: H1 within 0.1 % and the H3 phasors within -50 dBc of H1. The DFT is checked against a hand calculation on square waves (H3/H1 = 1/3, a delay turning H3 three times as far as H1) and against ngspice's `fourier` on one run (`tests/dft.test`).
+
+The settings were chosen on an RC stand-in of the block. `make standin` (outside CI) tiles the signed-off scpa_slice16 76 times in four groups of 19 with real rails and top-plate straps (`layout/scpa_standin.tcl`, schematic `spice/scpa_standin.spice`) and extracts it with `signoff extract signoff/standin.toml`. Its netlist holds 988 transistors, 2128 cap_cmim (1216 units and 912 dummies), 25,265 wire resistors (20.8 a unit, 14,350 of them on vss) and 9,432 wire capacitors. A DC solve of the extracted rails with 1 A drawn evenly from the switches (its deck was not kept in the project) read 78 mohm on vdd_pa and 81 mohm on vss from the port, a third of the 0.226 ohm that the ratio study allows, and 241 mohm on vdd. `tclsh eldtrim/eldtrim.tcl transient-study` runs it at tt and writes `doc/transient_cost.rst`.
+
+The reference is a 1 ps maximum step with KLU. A finer run at reltol 1e-4 moved INL and DNL at the half-scale step by at most 0.0002 LSB, H1 by 0.0004 % and H3 by -123 dBc of H1, so the reference is converged. Every setting tried held the study's bounds (0.02 LSB, 0.05 %, -70 dBc):
+
+| setting | timepoints | core-minutes a 5-cycle transient | H1 change | H3 change |
+|---|---|---|---|---|
+| 1 ps, KLU (reference) | 5680 | 21.3 | | |
+| 1 ps, KLU, reltol 1e-4 | 5680 | 21.8 | 0.0004 % | -123 dBc |
+| 2 ps, KLU | 2910 | 10.8 | 0.0065 % | -114 dBc |
+| no step limit, KLU, reltol 1e-4 | 5130 | 23.4 | 0.0006 % | -140 dBc |
+| 5 ps, KLU | 1241 | 8.3 | 0.0434 % | -91 dBc |
+
+The times are of eight runs side by side on eight cores, and include the operating point. The default solver at a 5 ps step did not finish either of two full-code runs in 38 minutes (stopped on 2026-12-20), so it is not in the table. The chosen settings are a 5 ps maximum step with KLU and 5 cycles from rest. Its H1 change sits close to the 0.05 % bound, and 2 ps is the fallback.
+
+From rest, 4 cycles were the fewest whose last two passed the settling check at tt, slow_hot and fast_cold, and from the near-steady start (top plates by `.ic`, each inductor's current by a current source that lets go after 1 ps) 3 cycles were, the least that eldtrim allows at Q = 1. The benches keep 5 cycles from rest, one over the fewest. With three runs side by side, a 6-cycle run at the chosen step took 5.3 to 5.6 core-minutes, so a 3-cycle run from the near-steady start would cost about 3 core-minutes. At 8.3 core-minutes a transient the 42 to 48 transients of a signed-off run would cost 350 to 400 core-minutes, against 2 core-minutes a transient in the CI budget. The lever left is the array's layout: the stand-in holds 20.8 wire resistors a unit, against the plan's aim of 4 or fewer, and `signoff/pending` holds it under the array.
+
 ## Cells
 
 | cell | contents | ports |
@@ -120,7 +140,7 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 
 `.ci/run` on a clean clone took 208 s on this machine with 8 cores: 16 s for `make build`, 124 s for `make test` and 64 s for `signoff run`. Most of `make test` is `tests/model.test`: four ideal-switch arrays side by side (about 35 s) and three transistor-level arrays side by side (about 55 s, 6 LO cycles on one thread each). Most of `signoff run` is the lo bench: one 5-cycle transient of the whole block at each corner, about 1 core-minute each, with the three corners side by side. The extracted scpa_slice16 holds 13 transistors (one for each finger), 28 cap_cmim, 198 wire resistors and 120 wire capacitors. The ratio study (`eldtrim study-ratio`, 27 array transients for three ratios, about 4 minutes on 8 cores) does not run in CI.
 
-`make block-cost` times one 5-cycle 0.9 GHz transient of the whole block at schematic level (4,262 circuit equations) at tt and full code, on one thread, with ngspice's default solver and with KLU side by side. Its run of 2026-12-20 took 1122 timepoints with either solver, a count set by the 5 ps step limit, and 38.7 s of transient with the default solver against 41.2 s with KLU. KLU also took 39 s for the operating point, against 1.5 s with the default solver. The next release studies the step, solver and start on an RC stand-in of the block.
+`make block-cost` times one 5-cycle 0.9 GHz transient of the whole block at schematic level (4,262 circuit equations) at tt and full code, on one thread, with ngspice's default solver and with KLU side by side. Its run of 2026-12-20 at 06:03, with five other simulations on the machine, took 1122 timepoints with either solver, a count set by the 5 ps step limit, and 46.4 s of transient with the default solver against 41.7 s with KLU, and about 1 to 2 s for each operating point. An earlier run had read 39 s for KLU's operating point, but the runs' output then went through a pipe that eldtrim read one run at a time, which held the second run up. ngspice's output is now read as it comes.
 
 ## Repository
 
@@ -130,8 +150,8 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 | spice/ | hand-written netlists of the cells, the arrays, the LO path and the whole sub-array, and the sizing table that `eldtrim size` writes |
 | layout/ | Magic Tcl generators and the layout summary |
 | benches/ | ngspice decks; `benches/eldtrim/` holds the decks that eldtrim runs, and `benches/review/` the short decks that back the design review |
-| signoff/ | `scpa.toml`, the locked `scpa.limits.toml` and `pending` |
+| signoff/ | `scpa.toml`, the locked `scpa.limits.toml`, `pending`, and `standin.toml` for the stand-in's extraction |
 | tests/ | tcltest suites, run by `tests/all.tcl`; `tests/known_misses` lists the cases that fail and may |
-| doc/ | `design_review.rst`, and `ratio_study.md`, which `eldtrim study-ratio` writes |
+| doc/ | `design_review.rst`, `ratio_study.md`, which `eldtrim study-ratio` writes, and `transient_cost.rst`, which `eldtrim transient-study` writes |
 
 The tests end with the line `N passed, N failed`. A failing case that is listed in `tests/known_misses` is printed and does not fail the run, and a listed case that passes fails the run until it is taken off the list.
