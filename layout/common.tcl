@@ -139,3 +139,33 @@ proc ::layout::write_cell {cell mag_folder gds_folder} {
     }
     fix_gds_dates $gds
 }
+
+# Return the layer and rectangle (um) of a port label in a cell
+proc ::layout::port_shape {cell name} {
+    load $cell
+    select clear
+    box values 0 0 0 0
+    findlabel $name
+    select area label
+    set rect [box values]
+    set found [lindex [what -list] 1]
+    select clear
+
+    # Pick this label out of any others that lie inside its rectangle
+    foreach label $found {
+        lassign $label text layer
+        if {$text eq $name} {
+            return [list $layer $rect]
+        }
+    }
+    error "$cell has no label $name"
+}
+
+# Return the outline of a cell in um
+proc ::layout::outline {cell} {
+    load $cell
+    select top cell
+    set rect [box values]
+    select clear
+    return $rect
+}

@@ -7,7 +7,7 @@ if {![info exists ::env(CELL)] || $::env(CELL) ne "scpa_slice16"} {
 source layout/scpa_unit.tcl
 
 namespace eval ::scpa_slice {
-    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack
+    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack ::layout::port_shape ::layout::outline
 
     variable switch_cell scpa_switch_k16
     variable columns 4
@@ -15,36 +15,6 @@ namespace eval ::scpa_slice {
     variable bus_height 2.0
     variable drop_width 1.0
     variable ports {lo d bp top vdd vdd_pa vss}
-}
-
-# Return the layer and rectangle (um) of a port label in a cell
-proc ::scpa_slice::port_shape {cell name} {
-    load $cell
-    select clear
-    box values 0 0 0 0
-    findlabel $name
-    select area label
-    set rect [box values]
-    set found [lindex [what -list] 1]
-    select clear
-
-    # Pick this label out of any others that lie inside its rectangle
-    foreach label $found {
-        lassign $label text layer
-        if {$text eq $name} {
-            return [list $layer $rect]
-        }
-    }
-    error "$cell has no label $name"
-}
-
-# Return the outline of a cell in um
-proc ::scpa_slice::outline {cell} {
-    load $cell
-    select top cell
-    set rect [box values]
-    select clear
-    return $rect
 }
 
 # Place a square cell with its outline's lower-left corner at x y

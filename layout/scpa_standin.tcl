@@ -7,7 +7,7 @@ if {![info exists ::env(CELL)] || $::env(CELL) ne "scpa_standin"} {
 source layout/common.tcl
 
 namespace eval ::scpa_standin {
-    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack
+    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack ::layout::port_shape ::layout::outline
 
     variable slice scpa_slice16
     variable unit scpa_unit
@@ -76,36 +76,6 @@ namespace eval ::scpa_standin {
 #   (about 0.7 ohm each) add about 0.03 ohm, so each rail stays near 0.06 ohm.
 #   vdd draws far less and has one TopMetal1 band of 4.46 um (126 sq, 2.3 ohm)
 #   a row, about 0.2 ohm in all.
-
-# Return the layer and rectangle (um) of a port label in a cell
-proc ::scpa_standin::port_shape {cell name} {
-    load $cell
-    select clear
-    box values 0 0 0 0
-    findlabel $name
-    select area label
-    set rect [box values]
-    set found [lindex [what -list] 1]
-    select clear
-
-    # Pick this label out of any others that lie inside its rectangle
-    foreach label $found {
-        lassign $label text layer
-        if {$text eq $name} {
-            return [list $layer $rect]
-        }
-    }
-    error "$cell has no label $name"
-}
-
-# Return the outline of a cell in um
-proc ::scpa_standin::outline {cell} {
-    load $cell
-    select top cell
-    set rect [box values]
-    select clear
-    return $rect
-}
 
 # Read the slice's outline and ports, and check what the floorplan relies on
 proc ::scpa_standin::read_slice {} {
