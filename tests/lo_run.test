@@ -80,4 +80,26 @@ test lo_run-2.7 {the LO wiring from the table, in fF, and a bad value} {
         [failure {eldtrim::lo::wiring {wiring table} {}}]
 } {1e-13 5e-14 {--wiring must be a capacitance in fF of zero or more, or table, not '5O'} {--wiring must be a capacitance in fF of zero or more, or table, not '-1'} {the sizing table has no lo_wiring}}
 
+puts "lo_run: runs side by side"
+
+# A deck that prints its own number after a transient of a given length
+proc counting_deck {number nanoseconds} {
+    return "count $number\nr1 a 0 1k\nv1 a 0 sin(0 1 1g)\n.control\ntran 1p ${nanoseconds}n\necho \"number = $number\"\n.endc\n.end\n"
+}
+
+# The first run lasts longest and a full pipe would once have held the others up
+test lo_run-3.1 {logs come back in the order of the jobs, whichever ends first} {
+    set jobs {}
+    foreach {number length} {0 40 1 2 2 2 3 2} {
+        lappend jobs [list [file join $work pool j$number] count.sp [list count.sp [counting_deck $number $length]]]
+    }
+    lmap log [eldtrim::kit::run_all $jobs 2] {expr {int([eldtrim::handcalc::printed $log number])}}
+} {0 1 2 3}
+
+test lo_run-3.2 {a broken run among good ones fails, naming its folder} {
+    set jobs [list [list [file join $work pool good] count.sp [list count.sp [counting_deck 5 1]]] \
+        [list [file join $work pool bad] count.sp [list count.sp "broken\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"]]]
+    string match "*pool/bad*" [failure {eldtrim::kit::run_all $jobs 2}]
+} 1
+
 cleanupTests
