@@ -145,15 +145,21 @@ proc ::eldtrim::transient::network {side_capacitance} {
         turns [expr {sqrt($load / (2.0 * $ropt))}]]
 }
 
+# Read a run's waveforms and the load voltage through the transformer
+proc ::eldtrim::transient::load_wave {folder network} {
+    set wave [::eldtrim::lo::read_wave [file join $folder standin_wave.txt] {top_p top_n out_p out_n i_lp i_ln}]
+    set turns [dict get $network turns]
+    dict set wave load [lmap p [dict get $wave out_p] n [dict get $wave out_n] {expr {$turns * ($p - $n)}}]
+    return $wave
+}
+
 # Figures of one run: harmonics of the load voltage, settling and effort
 proc ::eldtrim::transient::run_figures {folder log network cycles} {
     variable freq
     set period [expr {1.0 / $freq}]
-    set wave [::eldtrim::lo::read_wave [file join $folder standin_wave.txt] {top_p top_n out_p out_n i_lp i_ln}]
-    set turns [dict get $network turns]
-    set load [lmap p [dict get $wave out_p] n [dict get $wave out_n] {expr {$turns * ($p - $n)}}]
+    set wave [load_wave $folder $network]
     set times [dict get $wave time]
-    set result [::eldtrim::dft::settled $times $load $period $cycles]
+    set result [::eldtrim::dft::settled $times [dict get $wave load] $period $cycles]
     set effort [::eldtrim::lo::effort $log]
 
     # Keep the state at the start of the last cycle for a near-steady start
@@ -421,13 +427,11 @@ proc ::eldtrim::transient::study {arguments} {
             error "the reference setting $reference is not among --settings"
         }
         set row [compare [dict get $runs $setting] [dict get $runs $reference]]
-        set seconds [lmap name [dict keys $cases] {dict get $runs $setting $name seconds}]
         set totals [lmap name [dict keys $cases] {dict get $runs $setting $name total}]
         set points [lmap name [dict keys $cases] {dict get $runs $setting $name timepoints}]
         dict set row setting $setting
         dict set row settings [named $setting]
         dict set row minutes [expr {[tcl::mathfunc::max {*}$totals] / 60.0}]
-        dict set row mean_minutes [expr {([tcl::mathfunc::max {*}$totals] + [tcl::mathfunc::min {*}$totals]) / 120.0}]
         dict set row timepoints [expr {int([tcl::mathfunc::max {*}$points])}]
         dict set row hd3_dbc [expr {20.0 * log10([::eldtrim::dft::magnitude [dict get $runs $setting hd3 h3]] / \
             [::eldtrim::dft::magnitude [dict get $runs $setting hd3 h1]])}]
@@ -491,10 +495,8 @@ proc ::eldtrim::transient::start_study {options network ports corners} {
     foreach corner [dict get $options corners] log $logs {
         set folder [file join $dir start $corner rest]
         set figures [run_figures $folder $log $network $cycles]
-        set wave [::eldtrim::lo::read_wave [file join $folder standin_wave.txt] {top_p top_n out_p out_n i_lp i_ln}]
-        set turns [dict get $network turns]
-        set load [lmap p [dict get $wave out_p] n [dict get $wave out_n] {expr {$turns * ($p - $n)}}]
-        dict set rows $corner rest [fewest_cycles [dict get $wave time] $load $period $cycles]
+        set wave [load_wave $folder $network]
+        dict set rows $corner rest [fewest_cycles [dict get $wave time] [dict get $wave load] $period $cycles]
         dict set rows $corner rest_minutes [expr {[dict get $figures total] / 60.0}]
         dict set rows $corner steady_state [dict get $figures steady]
         lappend steady_jobs [job [file join $dir start $corner steady] [::eldtrim::kit::header [dict get $corners $corner]] \
@@ -505,11 +507,8 @@ proc ::eldtrim::transient::start_study {options network ports corners} {
     puts "transient-study: $cycles cycles from the near-steady start"
     set logs [run_jobs $steady_jobs [dict get $options width] [dict get $options reuse]]
     foreach corner [dict get $options corners] log $logs {
-        set folder [file join $dir start $corner steady]
-        set wave [::eldtrim::lo::read_wave [file join $folder standin_wave.txt] {top_p top_n out_p out_n i_lp i_ln}]
-        set turns [dict get $network turns]
-        set load [lmap p [dict get $wave out_p] n [dict get $wave out_n] {expr {$turns * ($p - $n)}}]
-        dict set rows $corner steady [fewest_cycles [dict get $wave time] $load $period $cycles]
+        set wave [load_wave [file join $dir start $corner steady] $network]
+        dict set rows $corner steady [fewest_cycles [dict get $wave time] [dict get $wave load] $period $cycles]
         dict set rows $corner steady_minutes [expr {[dict get [::eldtrim::lo::effort $log] total] / 60.0}]
         puts [format "transient-study: %-10s fewest settled cycles from rest %d, from the near-steady start %d" \
             $corner [dict get $rows $corner rest] [dict get $rows $corner steady]]
