@@ -12,9 +12,9 @@ CELLS = scpa_unit scpa_unit_dummy scpa_switch_k1 scpa_switch_k16 scpa_slice16
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = scpa_unit scpa_unit_dummy scpa_switch scpa_slice16 scpa_array cml_buffer cml_to_cmos scpa_bias scpa_phase scpa
 
-.PHONY: all build size netlists layouts test block-cost clean
+.PHONY: all build size netlists layouts test block-cost sweep-code clean
 
-all: build
+all: build sweep-code
 
 build: size netlists layouts
 	@mkdir -p build/log
@@ -34,6 +34,10 @@ netlists: size
 # Time one transient of the whole block, default solver against KLU (outside CI)
 block-cost: size
 	tclsh eldtrim/eldtrim.tcl block-cost
+
+# Sweep the amplitude code of the whole block at tt into doc/code_sweep.*
+sweep-code: size
+	tclsh eldtrim/eldtrim.tcl sweep-code
 
 layouts: size
 	@$(MAKE) --no-print-directory $(GDS)

@@ -19,7 +19,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - The bare prototype array reads INL +1.72 LSB at code 127 with ideal capacitors, while its static weights are exact, so a loop built on weights alone reads zero.
      - blocks inl_carry, blinds inl
      - The bow comes from unequal PMOS and NMOS on-resistance. Sizing balances the two and trades width and R_opt against current, and the behavioural model carries each switch's on-resistance.
-     - ``eldtrim size`` and its behavioural model carry each switch's on-resistance. The model's first-order bow does not hold at 60 degrees (third review below), so the PMOS/NMOS ratio comes from the transistor-level study in ``doc/ratio_study.md``. The carry bench is not built yet (``release1:bench:carry``).
+     - ``eldtrim size`` and its behavioural model carry each switch's on-resistance. The model's first-order bow does not hold at 60 degrees (third review below), so the PMOS/NMOS ratio comes from the transistor-level study in ``doc/ratio_study.md``. The carry bench (``eldtrim carry``) runs on the schematic at every corner, and ``tests/rf_block.test`` holds the model to it on every CI run. The model misses the 0.2 LSB agreement at all three corners (rf_block-2.1 to 2.3 in ``tests/known_misses``), and the carry bench on the extracted block is not built yet (``release1:bench:carry``).
    * - With both LO inputs static, the N arrays never switch, so each data line steps both phases together and a scaled capacitor in one phase reads as a perfect cancel.
      - blocks hd3_mc, dnl_mc, inl_mc
      - The weights are read with the two phases at opposite static LO levels, then swapped.
@@ -27,7 +27,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - An AC-coupled self-biased CML-to-CMOS converter rests at its trip point under a static LO and stores a start-up offset (duty cycle 60.7 %, HD3 about -32 dBc).
      - blocks hd3 and the linearity rows
      - Only the DC-coupled NMOS pair with a PMOS mirror load is used.
-     - The lo bench (``eldtrim lo``) holds every converter output's duty cycle within 50 +/- 2 % and the LO and its complement within 50 mV of the rails under a static LO, at every corner, as goals of ``signoff/scpa.toml``. The schematic reads 49.2 to 51.5 % and under 1 uV. The layout is not drawn yet (``release1:cell:cml-to-cmos``).
+     - The rf bench (``eldtrim rf``) prints every converter output's duty cycle and the LO and its complement under a static LO from its own runs, and goals of ``signoff/scpa.toml`` hold them within 50 +/- 2 % and 50 mV at every corner. The schematic reads 49.3 to 51.6 % and under 1 uV. The layout is not drawn yet (``release1:cell:cml-to-cmos``).
    * - The residual HD3 applied the network's third-harmonic attenuation to a ratio measured at the load, which already holds it (9 dB too optimistic).
      - false margin on hd3_mc
      - The model's own network applies the attenuation once, and the linearity bench reads nothing from other benches.
@@ -39,7 +39,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - LO sources delayed by a period plus their phase start late, so a 3-cycle run is unsettled (-31.7 dBc at 60 degrees).
      - blocks hd3
      - Sources are sines with a phase argument from t = 0, and every transient compares its last two cycles.
-     - Not built yet (``release1:bench:rf``). The slice bench's LO runs at its steady phase from t = 0.
+     - The rf and carry benches drive both LOs as sines with a phase argument from t = 0 and are errors when a run fails the check (``eldtrim/dft.tcl``, rf-3.2 on a ringing waveform). On the block, 3 cycles from rest and 2 from the near-steady start fail the check and 5 from rest pass at every corner (``tests/rf_block.test``). The slice bench's LO runs at its steady phase from t = 0.
    * - The phasor model repeats every 120 degrees, so a search over all 512 codes picked a mirror minimum at slow_hot (-32.0 dBc, loss 1.59 dB).
      - blocks hd3, cancel_loss
      - The argmin searches codes 1 to 170, ties to the lower code.
@@ -51,7 +51,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - At Q = 2 a 3-cycle run misreads HD3 by 11 dB.
      - degrades hd3 margin
      - Q is fixed at 1, and eldtrim refuses a transient shorter than 2Q + 1 cycles.
-     - Not built yet (``release1:bench:rf``).
+     - The network file states Q = 1 and ``eldtrim size`` reads it (``benches/eldtrim/network.spice``). The transient settings refuse fewer than 3 cycles, and the rf and carry benches refuse fewer than their own 5 (rf-4.1).
    * - Accepting a fitted code one step from the swept minimum allows -48.2 dBc against the -50 dBc stretch row.
      - degrades hd3 margin
      - The fit must land on the swept code, and the rf bench refits once with its verification run.
@@ -77,7 +77,7 @@ Two cases were found by reading the plan and the specification, and each was the
    * - The plan lets the output network transform the load with its topology open. In ``benches/review/network_filtering.sp`` (R_opt 100 ohm, Q = 1, a 50 degree phase setting) the series resonance alone gives HD3 of -29.5 dBc and fails the hd3 row, while the same block with an L match to 50 ohm (shunt C of 100 ohm, series L of 50 ohm) gives -42.1 dBc and passes. The first figure agrees with a hand calculation: the square wave's third harmonic is -9.5 dB, the network takes 9.1 dB more (its impedance at 3 f is 2.85 R_opt), and the 50 degree setting cancels a further 10.9 dB (cos 75 / cos 25), so -29.5 dBc.
      - false margin on hd3
      - Every bench and the model use one network: the Q = 1 series resonance, then an ideal frequency-independent transformer from 2 x R_opt to the 100 ohm differential load, with no further reactive filtering.
-     - The behavioural model drives this network (``eldtrim/model.tcl``). The benches and the one network file that the model must read are not built yet (``release1:bench:rf``).
+     - One file, ``benches/eldtrim/network.spice``, holds the network. The rf, carry and lo benches include it, and ``eldtrim size`` reads its Q and load for the sizing table and the behavioural model. ``eldtrim/network.tcl`` refuses a file with a capacitor, a third inductor or another inductance (``tests/network.test``).
 
 Changes to the plan
 -------------------
@@ -101,7 +101,7 @@ The review of these changes ran a generated stand-in of the full block at schema
    * - At full code the starting sizes (switch NMOS 0.5 um and PMOS 4 um a unit) draw 24.0 mA at tt and 24.5 mA at ff in switches, predrivers and gating (runs tt255_split, ff255_split), against 19 mA in the plan's current budget. With the plan's other lines (LO distribution, CML buffers, converters, bias) the total is about 31 mA, over the 30 mA idd row, and efficiency falls to 14 to 15 %, at or below the 15 % stretch row. The extra inverter costs only 0.7 mA of this (run tt255_chain1).
      - blocks idd
      - None in this release, whose sizes are the plan's starting point. The slice bench shows why the current is high: at tt the pull-up reads 33.7 ohm and the pull-down 85.5 ohm, so a PMOS/NMOS ratio of 8 makes the pull-up 2.5 times stronger than the pull-down at small drain voltage, and the switch PMOS is 89 % of the gate width that the predriver drives. Equation sizing must trade the ratio and width against the bow and the current, and check idd at fast_cold with the LO path before the array is drawn.
-     - ``eldtrim size`` now sizes the block at R_opt 75.26 ohm and PMOS/NMOS 4.5 for 22.9 mA in all at tt and at fast_cold (model, with the LO path budget), and the transistor-level array of the ratio study draws 19.4 mA at tt and 19.6 mA at fast_cold in switches and predrivers (``doc/ratio_study.md``). The idd row stays under ``scpa:spec:*`` until the rf bench exists.
+     - ``eldtrim size`` now sizes the block at R_opt 75.26 ohm and PMOS/NMOS 4.5 for 22.9 mA in all at tt and at fast_cold (model, with the LO path budget), and the transistor-level array of the ratio study draws 19.4 mA at tt and 19.6 mA at fast_cold in switches and predrivers (``doc/ratio_study.md``). The rf bench reads 20.60 to 21.23 mA in all at the three corners on the schematic (signoff run of 2026-12-20 07:27), and the idd row stays under ``scpa:spec:*`` until the block is laid out.
    * - With RC stand-in parasitics the same transient took 1.27 to 1.59 times the CPU time of C-only (runs time2_conly, time2_rc1 to time2_rc6), which puts the rf and carry benches at 130 to 154 core-minutes against the 120 of the plan's CI budget. The extraction of the flattened array was not timed.
      - cost
      - RC stays on every cell, which costs little here: the whole sign-off run of the central cells takes 8 s on this machine. The budget of the array is redone from a timed extracted transient when the array is drawn. The review's own runs show the time step as the larger lever (27.4 s at a 5 ps step limit against 112.4 s at 1 ps, run time3_rc1 against time2_rc1), although HD3 moved from -50.25 to -47.66 dBc, so a step limit is checked against the -50 dBc floor before it is used. A shortcut for the rf and linearity benches, such as C-only with lumped rail resistance taken from the RC netlist, may stand only where the carry INL and DNL agree with the full RC run.
@@ -113,7 +113,7 @@ The review of these changes ran a generated stand-in of the full block at schema
    * - Under the stated network a 3-cycle transient fails the plan's own settling check of 0.1 % in the fundamental between the last two cycles: 0.12 % in an ideal linear network (run lin_settle), and 0.40, 0.62 and 0.89 % at tt, ss and ff at transistor level (runs tt255_open8, ss255_open8, ff_255). Four cycles pass at 0.04, 0.08 and 0.015 %, with ss near the edge.
      - cost, blocks the rf bench as planned
      - The rf and carry benches run at least 5 LO cycles and count them in the budget, or start from the steady state. The settling check stays as the plan states it.
-     - Not built yet (``release1:bench:rf``, ``release1:bench:carry``).
+     - The rf and carry benches run 5 cycles from rest, and every run is checked. At slow_hot on the schematic 4 cycles left H1 0.45 % unsettled at codes 127 to 255 and 5 cycles passed, so the margin is one cycle (signoff run of 2026-12-20 07:27, carry bench).
 
 Review of the first sizing
 --------------------------

@@ -80,8 +80,10 @@ proc ::eldtrim::dft::magnitude {phasor} {
 
 # Check that the last two of the given cycles agree, and return the last one's harmonics
 # H1 must agree within 0.1 % and the H3 phasors within -50 dBc of H1, or
-# the run is an error.
-proc ::eldtrim::dft::settled {times values period cycles} {
+# the run is an error. Where the fundamental is near zero by design (all
+# cells off), the changes are taken against the larger of H1 and the given
+# reference amplitude instead, such as one LSB of the code's line.
+proc ::eldtrim::dft::settled {times values period cycles {reference 0.0}} {
     variable h1_bound
     variable h3_bound_db
     if {$cycles < 2} {
@@ -89,7 +91,11 @@ proc ::eldtrim::dft::settled {times values period cycles} {
     }
     set last [harmonics $times $values [expr {($cycles - 1) * $period}] $period]
     set before [harmonics $times $values [expr {($cycles - 2) * $period}] $period]
-    set h1 [magnitude [dict get $last h1]]
+    ::eldtrim::handcalc::number $reference "the reference amplitude"
+    if {$reference < 0} {
+        error "the reference amplitude must not be negative, not $reference"
+    }
+    set h1 [expr {max([magnitude [dict get $last h1]], $reference)}]
     if {$h1 <= 0} {
         error "the last cycle has no fundamental"
     }

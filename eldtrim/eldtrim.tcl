@@ -9,20 +9,25 @@ package require eldtrim::study
 package require eldtrim::lo
 package require eldtrim::netlist
 package require eldtrim::transient
+package require eldtrim::rf
 
 # Print the usage and leave
 proc usage {{status 2}} {
-    puts stderr "usage: tclsh eldtrim/eldtrim.tcl size \[--vdd V] \[--load OHM] \[--freq HZ] \[--q Q] \[--ropt OHM]"
+    puts stderr "usage: tclsh eldtrim/eldtrim.tcl size \[--vdd V] \[--freq HZ] \[--ropt OHM] \[--network FILE]"
     puts stderr "           \[--bits 8] \[--split 4+4] \[--pout DBM] \[--inl LSB] \[--current MA] \[--fanout F]"
     puts stderr "           \[--table FILE] \[--spec FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl check-sizes \[--table FILE] \[--spec FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl study-ratio \[--ratios LIST] \[--table FILE] \[--output FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl lo \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--table FILE]"
     puts stderr "           \[--cycles N] \[--phase CODE] \[--code CODE]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl rf|carry \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--corner NAME]"
+    puts stderr "           \[--phase CODE] \[--code CODE] \[--cycles N] \[--table FILE] \[--network FILE] \[--model 0|1]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl netlists NETLIST..."
     puts stderr "       tclsh eldtrim/eldtrim.tcl transient-study \[--search {SETTING FIRST LAST}] \[--hd3 CODE] \[--settings LIST]"
     puts stderr "           \[--start SETTING] \[--cycles N] \[--width N] \[--reuse 1] \[--output FILE] \[--netlist FILE]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl block-cost \[--cycles N] \[--table FILE] \[--netlist FILE] \[--dir FOLDER]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl sweep-code \[--codes LIST] \[--phase CODE] \[--width N] \[--dir FOLDER]"
+    puts stderr "           \[--output-table FILE] \[--output-plot FILE]"
     exit $status
 }
 
@@ -43,6 +48,12 @@ proc main {arguments} {
         lo {
             set code [catch {eldtrim::lo::main $rest} message]
         }
+        rf {
+            set code [catch {eldtrim::rf::rf_main $rest} message]
+        }
+        carry {
+            set code [catch {eldtrim::rf::carry_main $rest} message]
+        }
         block-cost {
             set code [catch {eldtrim::lo::cost $rest} message]
         }
@@ -51,6 +62,9 @@ proc main {arguments} {
         }
         transient-study {
             set code [catch {eldtrim::transient::study $rest} message]
+        }
+        sweep-code {
+            set code [catch {package require eldtrim::sweep; eldtrim::sweep::code_main $rest} message]
         }
         help - -h - --help {
             usage 0

@@ -365,12 +365,14 @@ proc ::eldtrim::lo::bench_files {header netlist table cycles phase code wiring} 
         ".param ibias = $ibias" ".param lo_wiring = $wiring" \
         ".param ropt = [::eldtrim::sizes::value $table ropt]" \
         ".param l_series = [::eldtrim::sizes::value $table l_series]" \
+        ".param turns = [::eldtrim::sizes::value $table turns]" \
         ".param replica_w = [::eldtrim::sizes::value $table bias_w]" \
         ".param replica_l = [::eldtrim::sizes::value $table bias_l]" \
         ".param replica_ng = [::eldtrim::sizes::value $table bias_ng]"]
     return [list header.spice $header dut.spice ".include [file normalize $netlist]\n" \
         lo_run.spice "[join $run \n]\n" \
-        lo_bench.spice [::eldtrim::handcalc::slurp [file join $root benches eldtrim lo_bench.spice]]]
+        network.spice [::eldtrim::handcalc::slurp [file join $root benches eldtrim network.spice]] \
+        block_bench.spice [::eldtrim::handcalc::slurp [file join $root benches eldtrim block_bench.spice]]]
 }
 
 # Run the LO path bench: one transient and the operating points

@@ -192,6 +192,33 @@ test dft-3.6 {a run shorter than the cycles it claims fails} {
     string match "the data end at *" [failure {eldtrim::dft::settled $times $values $period 4}]
 } 1
 
+# A near-zero fundamental, as with every cell off, a millionth of the stepped case
+proc faint {first second} {
+    global period
+    format {expr {(($t < %.15g) ? %.15g : (($t < %.15g) ? %.15g : 1.0)) * 0.5e-6 * cos(2 * acos(-1) * 0.9e9 * $t)}} \
+        $period $first [expr {2 * $period}] $second
+}
+
+test dft-3.7 {a near-zero fundamental is checked against the reference amplitude, just past and just inside} {
+    lassign [sampled 3 [faint 0.99 0.9989]] times values
+    list [string match "unsettled: *" [failure {eldtrim::dft::settled $times $values $period 3}]] \
+        [string match "unsettled: H1 of the last two cycles differs by 0.10* %, over 0.1000 %" \
+            [failure {eldtrim::dft::settled $times $values $period 3 5.4e-7}]] \
+        [dict exists [eldtrim::dft::settled $times $values $period 3 5.6e-7] h1]
+} {1 1 1}
+
+test dft-3.8 {a reference below the fundamental changes nothing} {
+    lassign [sampled 3 [stepped 0.99 0.9989]] times values
+    string match "unsettled: H1 of the last two cycles differs by 0.11* %, over 0.1000 %" \
+        [failure {eldtrim::dft::settled $times $values $period 3 0.1}]
+} 1
+
+test dft-3.9 {a negative or garbled reference fails} {
+    lassign [sampled 3 [stepped 0.99 0.9991]] times values
+    list [failure {eldtrim::dft::settled $times $values $period 3 -1e-3}] \
+        [string match "*not a number*" [failure {eldtrim::dft::settled $times $values $period 3 1e-3x}]]
+} {{the reference amplitude must not be negative, not -1e-3} 1}
+
 puts "dft: INL and DNL of a step against the end-point line"
 
 # Codes 0, 9, 10 and 19 at 0.01, 0.9, 1.0 and 1.9 V: the LSB is 0.1 V, so

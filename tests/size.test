@@ -221,9 +221,9 @@ test size-6.1 {the defaults parse} {
 foreach {number flag value message} {
     2 --vdd 0 {--vdd must be above zero, not 0}
     3 --vdd -1.2 {--vdd must be above zero, not -1.2}
-    4 --load 0 {--load must be above zero, not 0}
+    4 --network tests/cases/network_garbled.spice {tests/cases/network_garbled.spice: network_load must be a number above zero, not '1oo'}
     5 --freq -0.9e9 {--freq must be above zero, not -0.9e9}
-    6 --q 0 {--q must be above zero, not 0}
+    6 --network tests/cases/network_zero_q.spice {tests/cases/network_zero_q.spice: network_q must be a number above zero, not '0'}
     7 --vdd high {--vdd must be a number, not 'high'}
     8 --freq nan {--freq must be a number, not 'nan'}
     9 --split 5+3 {the array is built for 4 thermometer and 4 binary bits, not 5+3}
@@ -245,7 +245,7 @@ test size-6.14 {an option without its value fails} {
 
 test size-7.1 {bad input stops the command line with an exit code and writes nothing} {
     set results {}
-    foreach arguments {{--vdd -1} {--load 0} {--q abc} {--split 3+5} {--nonsense 1}} {
+    foreach arguments {{--vdd -1} {--network tests/cases/network_shunt.spice} {--network nofile.spice} {--split 3+5} {--nonsense 1}} {
         lassign [run_size {*}$arguments] code last written
         lappend results [list $code [string match "eldtrim size: *" $last] $written]
     }

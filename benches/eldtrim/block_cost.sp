@@ -3,7 +3,8 @@ Cost of one transient of the whole SCPA sub-array
 .include dut.spice
 .include lo_run.spice
 .include solver.spice
-.include lo_bench.spice
+.include network.spice
+.include block_bench.spice
 
 .control
 set num_threads=1

@@ -2,7 +2,8 @@ LO path operating points of the SCPA sub-array
 .include header.spice
 .include dut.spice
 .include lo_run.spice
-.include lo_bench.spice
+.include network.spice
+.include block_bench.spice
 
 .control
 set num_threads=1
@@ -93,5 +94,6 @@ let high_b_lo = v(xdut.xb.lo)
 echo "high_b_lo = $&high_b_lo"
 let high_b_lob = v(xdut.xb.lob)
 echo "high_b_lob = $&high_b_lob"
+rusage everything
 .endc
 .end

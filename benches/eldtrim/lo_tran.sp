@@ -2,7 +2,8 @@ LO path transient of the SCPA sub-array
 .include header.spice
 .include dut.spice
 .include lo_run.spice
-.include lo_bench.spice
+.include network.spice
+.include block_bench.spice
 
 .control
 set num_threads=1

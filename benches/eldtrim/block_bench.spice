@@ -1,4 +1,4 @@
-* SCPA sub-array with its sources and load for the LO path bench
+* SCPA sub-array with its sources and the stated output network
 
 * Supplies on their own sources, so that each current can be read
 vdd_source vdd 0 {vdd}
@@ -44,14 +44,8 @@ vsb_n sb_n 0 {common_mode}
 xdut lo_a_p lo_a_n lo_b_p lo_b_n th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 
 + bin3 bin2 bin1 bin0 ibias out_p out_n vdd_pa vdd vdd_lo 0 scpa
 
-* Series inductors, and the transformer as 2 x R_opt across the inductor ends
-lp out_p load_p {l_series}
-ln out_n load_n {l_series}
-rload load_p load_n {2 * ropt}
-
-* Hold the floating top plates at DC
-rtop_p out_p 0 1g
-rtop_n out_n 0 1g
+* Stated output network to the differential load
+xnet out_p out_n load_p load_n scpa_network
 
 * Bias unit replica for VDSAT, at ibias like the block's own
 xreplica replica replica 0 0 sg13_lv_nmos w={replica_w} l={replica_l} ng={replica_ng} m=1

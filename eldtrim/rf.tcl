@@ -1,0 +1,351 @@
+# RF and carry benches of the SCPA sub-array
+
+package require eldtrim::handcalc
+package require eldtrim::kit
+package require eldtrim::sizes
+package require eldtrim::dft
+package require eldtrim::lo
+package require eldtrim::transient
+package require eldtrim::network
+
+namespace eval ::eldtrim::rf {
+    namespace export options files job run_wave figures power carry_figures rf_main carry_main
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable defaults {header {} netlist {} dir {} table spice/scpa_sizes.spice network benches/eldtrim/network.spice
+        phase 85 code 255 wiring table cycles {} start rest spec signoff/scpa.limits.toml corner {} model 1}
+    variable freq 0.9e9
+    variable full_code 255
+    variable carry_codes {0 127 128 255}
+
+    # Columns of a run's data file, in the order of its wrdata line
+    variable columns [concat $::eldtrim::lo::columns {load_p load_n supply top_p top_n i_lp i_ln}]
+    variable vectors {
+        v(xdut.xa.lo) v(xdut.xa.lob) v(xdut.xb.lo) v(xdut.xb.lob)
+        v(lo_a_p) v(lo_a_n) v(lo_b_p) v(lo_b_n)
+        v(xdut.xa.cml_p) v(xdut.xa.cml_n) v(xdut.xb.cml_p) v(xdut.xb.cml_n) v(xdut.xa.xcml.tail) v(xdut.xb.xcml.tail)
+        v(xdut.xa.xconv.xcp.tail) v(xdut.xa.xconv.xcn.tail) v(xdut.xb.xconv.xcp.tail) v(xdut.xb.xconv.xcn.tail)
+        vdd_source#branch vpa_source#branch vlo_source#branch vbias_source#branch
+        v(load_p) v(load_n) v(vdd) v(out_p) v(out_n) l.xnet.lp#branch l.xnet.ln#branch
+    }
+}
+
+# Parse the command line of the rf and carry benches
+# The header, netlist and run folder come from signoff's environment unless
+# given. A run shorter than the chosen settings' cycle count is refused.
+proc ::eldtrim::rf::options {arguments} {
+    global env
+    variable defaults
+    set options $defaults
+    foreach {key variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR corner SIGNOFF_CORNER} {
+        if {[info exists env($variable)]} {
+            dict set options $key $env($variable)
+        }
+    }
+    if {[llength $arguments] % 2} {
+        error "options come in pairs, such as --phase 85; '[lindex $arguments end]' has no value"
+    }
+    foreach {flag value} $arguments {
+        if {![regexp {^--([a-z]+)$} $flag -> key] || ![dict exists $defaults $key]} {
+            error "unknown option '$flag'"
+        }
+        dict set options $key $value
+    }
+    foreach key {header netlist dir} {
+        if {[dict get $options $key] eq ""} {
+            error "no --$key and no SIGNOFF_[string toupper $key] in the environment"
+        }
+    }
+    foreach key {header netlist table network} {
+        if {![file readable [dict get $options $key]]} {
+            error "--$key [dict get $options $key] cannot be read"
+        }
+    }
+    foreach {key top} {phase 511 code 255} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < 0 || $value > $top} {
+            error "--$key must be a whole number from 0 to $top, not '$value'"
+        }
+    }
+    set chosen [::eldtrim::transient::settings]
+    if {[dict get $options cycles] eq ""} {
+        dict set options cycles [dict get $chosen cycles]
+    }
+    set cycles [dict get $options cycles]
+    if {![string is integer -strict $cycles] || $cycles < [dict get $chosen cycles]} {
+        error "--cycles $cycles is shorter than the benches' [dict get $chosen cycles] cycles"
+    }
+    if {[dict get $options start] ne [dict get $chosen start]} {
+        error "the benches start from [dict get $chosen start], not from [dict get $options start]"
+    }
+    return $options
+}
+
+# Files that every run of the block needs
+proc ::eldtrim::rf::files {options table} {
+    set wiring [::eldtrim::lo::wiring $options $table]
+    set files [::eldtrim::lo::bench_files ".include [file normalize [dict get $options header]]\n" \
+        [dict get $options netlist] $table [dict get $options cycles] [dict get $options phase] \
+        [dict get $options code] $wiring]
+    dict set files network.spice [::eldtrim::handcalc::slurp [dict get $options network]]
+    return $files
+}
+
+# Build one transient of the block at a code and phase code
+# Start is empty for a run from rest, or holds the top plates, inductor
+# currents and R_opt of a near-steady start.
+proc ::eldtrim::rf::job {folder files settings code phase {start {}}} {
+    variable freq
+    variable vectors
+    set period [expr {1.0 / $freq}]
+    lassign [::eldtrim::transient::control_lines $settings $period] options tran
+    set run [dict get $files lo_run.spice]
+    foreach {name value} [list code $code phase $phase] {
+        if {![regsub -line "^\\.param $name = .*$" $run ".param $name = $value" run]} {
+            error "the run parameters hold no $name"
+        }
+    }
+    dict set files lo_run.spice $run
+    set lines [list "* Start of the run at code $code, phase code $phase"]
+
+    # Near-steady start: top plates by .ic, inductor currents by a source that lets go after 1 ps
+    # The .ic clamp holds the top plates apart at the operating point, so
+    # (v_p - v_n) / 2 R_opt already flows in each inductor there.
+    if {[llength $start]} {
+        dict with start {}
+        set clamp [expr {($top_p - $top_n) / (2.0 * $ropt)}]
+        lappend lines [format ".ic v(out_p)=%.10g v(out_n)=%.10g" $top_p $top_n]
+        lappend lines [format "istart_p xnet.tap_p out_p pwl(0 %.10g 1p 0)" [expr {$current_p - $clamp}]]
+        lappend lines [format "istart_n xnet.tap_n out_n pwl(0 %.10g 1p 0)" [expr {$current_n + $clamp}]]
+    }
+    set deck [list "Transient of the SCPA sub-array into the stated network" ".include header.spice" \
+        ".include dut.spice" ".include lo_run.spice" ".include network.spice" ".include block_bench.spice" \
+        ".include code.spice" {*}$options "" ".control" "set num_threads=1" "save [join $vectors]" $tran \
+        "linearize [join $vectors]" "wrdata block_wave.txt [join $vectors]" "rusage everything" ".endc" ".end"]
+    return [list $folder block.sp [concat $files [list code.spice "[join $lines \n]\n" block.sp "[join $deck \n]\n"]]]
+}
+
+# Read a run's data file, with the differential load voltage
+proc ::eldtrim::rf::run_wave {folder} {
+    variable columns
+    set wave [::eldtrim::lo::read_wave [file join $folder block_wave.txt] $columns]
+    dict set wave load [lmap p [dict get $wave load_p] n [dict get $wave load_n] {expr {$p - $n}}]
+    return $wave
+}
+
+# Harmonics, settling and supply figures of one run in its analysed cycle
+# The reference amplitude stands in for a fundamental that is near zero by
+# design in the settling check.
+# Supply currents flow into the sources, so they are negated. The bias
+# current is drawn from a source at the supply, so all supply power is the
+# supply times the sum of the four currents.
+proc ::eldtrim::rf::figures {wave cycles {reference 0.0}} {
+    variable freq
+    set period [expr {1.0 / $freq}]
+    set times [dict get $wave time]
+    set result [::eldtrim::dft::settled $times [dict get $wave load] $period $cycles $reference]
+    set start [expr {($cycles - 1) * $period}]
+    set stop [expr {$cycles * $period}]
+    set total 0.0
+    foreach {name column} {idd_vdd_ma i_vdd idd_pa_ma i_pa idd_lo_ma i_lo ibias_ma i_bias} {
+        set current [expr {-1e3 * [::eldtrim::lo::mean $times [dict get $wave $column] $start $stop]}]
+        dict set result $name $current
+        set total [expr {$total + $current}]
+    }
+    dict set result idd_ma $total
+    dict set result supply_v [::eldtrim::lo::mean $times [dict get $wave supply] $start $stop]
+
+    # State at the start of the last cycle, for a near-steady start
+    set steady [dict create]
+    foreach {name column} {top_p top_p top_n top_n current_p i_lp current_n i_ln} {
+        dict set steady $name [::eldtrim::lo::value_at $times [dict get $wave $column] $start]
+    }
+    dict set result steady $steady
+    return $result
+}
+
+# Pout, HD3, loss and efficiency from the harmonics at the load
+# Harmonics are peak phasors of the differential load voltage, the load in
+# ohm, the supply in V and the current in mA.
+proc ::eldtrim::rf::power {h1 h3 aligned_h1 load supply idd_ma} {
+    foreach {name value} [list load $load supply $supply current $idd_ma] {
+        ::eldtrim::handcalc::number $value $name
+        if {$value <= 0} {
+            error "the $name must be above zero, not $value"
+        }
+    }
+    set fundamental [::eldtrim::dft::magnitude $h1]
+    set aligned [::eldtrim::dft::magnitude $aligned_h1]
+    set third [::eldtrim::dft::magnitude $h3]
+    if {$fundamental <= 0 || $aligned <= 0} {
+        error "a fundamental at the load is zero"
+    }
+    set pout [expr {$fundamental * $fundamental / (2.0 * $load)}]
+    set result [dict create hd1_v $fundamental pout_w $pout pout_dbm [expr {10.0 * log10($pout / 1e-3)}] \
+        loss_db [expr {20.0 * log10($aligned / $fundamental)}] \
+        eff_pct [expr {100.0 * $pout / ($supply * $idd_ma * 1e-3)}]]
+    dict set result hd3_dbc [expr {$third > 0 ? 20.0 * log10($third / $fundamental) : -400.0}]
+    return $result
+}
+
+# Core-minutes of a list of logs, from each one-thread run's CPU time
+proc ::eldtrim::rf::core_minutes {logs} {
+    set seconds 0.0
+    foreach log $logs {
+        if {![regexp -line {^CPU time of the run \(seconds\) = (\S+)$} $log -> value]} {
+            error "a run's log has no CPU time"
+        }
+        set seconds [expr {$seconds + [::eldtrim::handcalc::number $value "the CPU time"]}]
+    }
+    return [expr {$seconds / 60.0}]
+}
+
+# Print figures as name = value lines
+proc ::eldtrim::rf::report {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# RF bench: the phase code and the aligned phases at full code, and the LO path's operating points
+proc ::eldtrim::rf::rf_main {arguments} {
+    variable root
+    variable freq
+    variable full_code
+    set options [options $arguments]
+    set table [::eldtrim::sizes::read [dict get $options table]]
+    set network [::eldtrim::network::read [dict get $options network]]
+    set settings [::eldtrim::transient::settings [dict create cycles [dict get $options cycles]]]
+    set cycles [dict get $settings cycles]
+    set phase [dict get $options phase]
+    set dir [dict get $options dir]
+    set files [files $options $table]
+
+    set jobs [list [job [file join $dir nominal] $files $settings $full_code $phase] \
+        [job [file join $dir aligned] $files $settings $full_code 0]]
+    set static [::eldtrim::handcalc::slurp [file join $root benches eldtrim lo_static.sp]]
+    lappend jobs [list [file join $dir static] lo_static.sp [concat $files [list lo_static.sp $static]]]
+    puts "rf: full code at phase codes $phase and 0, $cycles cycles from rest, and the LO path's operating points, one thread each"
+    lassign [::eldtrim::kit::run_all $jobs] nominal_log aligned_log static_log
+
+    # Harmonics of both runs, each settled
+    set nominal_wave [run_wave [file join $dir nominal]]
+    set nominal [figures $nominal_wave $cycles]
+    set aligned [figures [run_wave [file join $dir aligned]] $cycles]
+    set result [power [dict get $nominal h1] [dict get $nominal h3] [dict get $aligned h1] \
+        [dict get $network load] [dict get $nominal supply_v] [dict get $nominal idd_ma]]
+    set printed [dict create pout_dbm [dict get $result pout_dbm] hd1_v [dict get $result hd1_v] \
+        hd3_dbc [dict get $result hd3_dbc] loss_db [dict get $result loss_db] idd_ma [dict get $nominal idd_ma] \
+        eff_pct [dict get $result eff_pct] aligned_hd1_v [::eldtrim::dft::magnitude [dict get $aligned h1]] \
+        aligned_hd3_dbc [expr {20.0 * log10([::eldtrim::dft::magnitude [dict get $aligned h3]] / [::eldtrim::dft::magnitude [dict get $aligned h1]])}]]
+    foreach name {idd_vdd_ma idd_pa_ma idd_lo_ma ibias_ma} {
+        dict set printed $name [dict get $nominal $name]
+    }
+
+    # LO path figures from the nominal run and the operating points
+    set vdd [::eldtrim::handcalc::printed $static_log vdd_lo]
+    set lo [::eldtrim::lo::figures $nominal_wave $static_log $vdd [expr {1.0 / $freq}] $cycles $phase]
+    foreach name {duty_min_pct duty_max_pct rail_mv vce_max_v vbe_min_v headroom_mv headroom_op_mv ilo_ma delay_ps} {
+        dict set printed $name [dict get $lo $name]
+    }
+    dict set printed transients 2
+    dict set printed core_minutes [core_minutes [list $nominal_log $aligned_log $static_log]]
+    report $printed
+    return ""
+}
+
+# Carry figures from the fundamental amplitudes of codes 0, 127, 128 and 255
+# INL and DNL are against the line through codes 0 and 255, and the row
+# figures are their sizes, so that a large negative error cannot pass a
+# lone upper bound.
+proc ::eldtrim::rf::carry_figures {amplitudes} {
+    variable full_code
+    set low [expr {$full_code / 2}]
+    set step [::eldtrim::dft::linearity $amplitudes 0 $full_code $low [expr {$low + 1}]]
+    return [dict create inl_127_lsb [dict get $step inl_low] inl_128_lsb [dict get $step inl_high] \
+        dnl_step_lsb [dict get $step dnl] inl_lsb [expr {max(abs([dict get $step inl_low]), abs([dict get $step inl_high]))}] \
+        dnl_lsb [expr {abs([dict get $step dnl])}] lsb_v [dict get $step lsb]]
+}
+
+# Behavioural model of the sizing table at one corner, with the schematic's bare rails
+proc ::eldtrim::rf::corner_model {options table_path dir} {
+    package require eldtrim::size
+    set size_options [::eldtrim::size::options [list --network [dict get $options network]]]
+    set corners [::eldtrim::kit::corners [dict get $options spec]]
+    set name [dict get $options corner]
+    if {$name eq "" || ![dict exists $corners $name]} {
+        error "the model needs a corner of [dict get $options spec], not '$name'"
+    }
+    set corner [dict create $name [dict merge [dict get $corners $name] [dict create vdd [dict get $size_options vdd]]]]
+    set devices [dict get [::eldtrim::kit::devices $corner [file join $dir devices] \
+        [::eldtrim::size::device_parameters $size_options]] $name]
+    dict set devices fingers [dict get [::eldtrim::kit::finger_resistance $corner [file join $dir fingers]] $name]
+    set coefficients [dict get [::eldtrim::size::coefficients $corner] $name]
+    set design [::eldtrim::size::design_from_table $size_options $table_path]
+    set model [::eldtrim::size::model_of $size_options $design $devices $coefficients]
+    dict set model rail_vdd 0.0
+    dict set model rail_vss 0.0
+    return $model
+}
+
+# Model's INL at codes 127 and 128 and its largest gap to the carry bench's
+proc ::eldtrim::rf::model_gap {model phase bench} {
+    variable carry_codes
+    set modelled [dict create]
+    foreach code $carry_codes result [::eldtrim::model::sweep $model $carry_codes $phase] {
+        dict set modelled $code [::eldtrim::model::magnitude [dict get $result h1]]
+    }
+    set figures [carry_figures $modelled]
+    set gap [expr {max(abs([dict get $figures inl_127_lsb] - [dict get $bench inl_127_lsb]),
+        abs([dict get $figures inl_128_lsb] - [dict get $bench inl_128_lsb]))}]
+    return [dict create model_inl_127_lsb [dict get $figures inl_127_lsb] model_inl_128_lsb [dict get $figures inl_128_lsb] \
+        model_gap_lsb $gap]
+}
+
+# Settled fundamentals of the carry codes' runs, code 0 against one LSB of full code
+proc ::eldtrim::rf::measure_codes {dir cycles} {
+    variable carry_codes
+    variable full_code
+    set amplitudes [dict create]
+    foreach code [lsort -integer -decreasing $carry_codes] {
+        set reference [expr {$code == 0 ? [dict get $amplitudes $full_code] / $full_code : 0.0}]
+        set run [figures [run_wave [file join $dir code$code]] $cycles $reference]
+        dict set amplitudes $code [::eldtrim::dft::magnitude [dict get $run h1]]
+        puts [format "carry: code %3d  H1 %.6f V" $code [dict get $amplitudes $code]]
+    }
+    return $amplitudes
+}
+
+# Carry bench: codes 0, 127, 128 and 255 at the phase code
+proc ::eldtrim::rf::carry_main {arguments} {
+    variable carry_codes
+    set options [options $arguments]
+    set table [::eldtrim::sizes::read [dict get $options table]]
+    set settings [::eldtrim::transient::settings [dict create cycles [dict get $options cycles]]]
+    set cycles [dict get $settings cycles]
+    set phase [dict get $options phase]
+    set dir [dict get $options dir]
+    set files [files $options $table]
+    set jobs [lmap code $carry_codes {job [file join $dir code$code] $files $settings $code $phase}]
+    puts "carry: codes [join $carry_codes {, }] at phase code $phase, $cycles cycles from rest, one thread each"
+    set logs [::eldtrim::kit::run_all $jobs]
+
+    # Fundamental of every code, each settled
+    # With every cell off the fundamental is near zero, so code 0 settles
+    # against a thousandth of an LSB, taken from the full code.
+    set amplitudes [measure_codes $dir $cycles]
+    set printed [carry_figures $amplitudes]
+    dict set printed zero_hd1_v [dict get $amplitudes 0]
+    dict set printed full_hd1_v [dict get $amplitudes 255]
+
+    # Behavioural model at the same corner and codes
+    if {[dict get $options model]} {
+        set model [corner_model $options [dict get $options table] [file join $dir model]]
+        set printed [dict merge $printed [model_gap $model $phase $printed]]
+    }
+    dict set printed transients [llength $carry_codes]
+    dict set printed core_minutes [core_minutes $logs]
+    report $printed
+    return ""
+}
+
+package provide eldtrim::rf 0.1

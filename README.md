@@ -2,7 +2,7 @@
 
 eldtrim sizes, simulates and calibrates switched-capacitor RF power DACs on IHP SG13G2. It is proved on one block, the harmonic-rejecting SCPA sub-array of the I/Q RF power DAC in "A 65nm CMOS I/Q RF Power DAC with 24 - 42dB 3rd Harmonic Cancellation and up to 18dB Mixed-Signal Filtering" (Circuit Implementation), redrawn at 1.2 V. Two SCPA arrays take the same 8-bit amplitude code with LO phases 60 degrees apart and share their top plates, so the third harmonic cancels at the output while the fundamental loses 1.25 dB.
 
-This release holds the sizing of the block, the netlists of the whole sub-array with its LO path, and the central cells of the array in layout. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each drawn cell is extracted with wire resistance and capacitance and simulated by its bench on the extracted netlist. The LO path is proved at schematic level on the whole block. The layout of the sub-array and its benches against the specification are not built yet, and `signoff/pending` lists each missing part.
+This release holds the sizing of the block, the netlists of the whole sub-array with its LO path, the rf and carry benches of the whole block at schematic level, and the central cells of the array in layout. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each drawn cell is extracted with wire resistance and capacitance and simulated by its bench on the extracted netlist. The LO path, the output power, HD3, summing loss, supply current and carry linearity are simulated on the whole block at schematic level. The phase calibration, the linearity bench and the layout of the sub-array are not built yet, and `signoff/pending` lists each missing part.
 
 ## Set-up
 
@@ -11,7 +11,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), Magic, KLayout, ng
 ```
 make build  # sizes the block, loads every netlist, builds every layout into build/ and prints a summary
 make test   # builds, then runs the tests
+make        # builds, then runs the code sweep for the datasheet (outside CI)
 ```
+
+The code sweep and the tests draw their plots with gnuplot (Debian package `gnuplot-nox`), which `.ci/run` installs when it is missing.
 
 `signoff run signoff/scpa.toml` then runs the kit's DRC, LVS and extraction on every cell and every bench at every corner. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`, and `.ci/run` prints that list on every run.
 
@@ -48,7 +51,7 @@ The chosen design, from `make` and the study in `doc/ratio_study.md`, which runs
 | total with the LO path budget, model (mA) | 22.9 | 22.9 | 22.9 |
 | CML tail node, peak / zero crossing, hand (V) | 0.38 / 0.30 | 0.48 / 0.40 | 0.32 / 0.23 |
 
-The paper's two figures are recomputed as well: the 60 degree summing loss 20 log10(cos 30) = -1.249 dB, and the two-tap notches fs / (2N) = 31.25 MHz and 41.67 MHz at 500 MS/s. Bad input (a supply, load, frequency or Q at or below zero, a value that is not a number, an unknown option, bits that do not split 4 + 4) stops `size` with a message and exit code 1 before anything is written.
+The paper's two figures are recomputed as well: the 60 degree summing loss 20 log10(cos 30) = -1.249 dB, and the two-tap notches fs / (2N) = 31.25 MHz and 41.67 MHz at 500 MS/s. Bad input (a supply or frequency at or below zero, a value that is not a number, an unknown option, bits that do not split 4 + 4, a network file that cannot be read or holds more than the stated network) stops `size` with a message and exit code 1 before anything is written.
 
 `tclsh eldtrim/eldtrim.tcl check-sizes` runs the project's own netlists at tt and compares the derived figures with simulation: the unit capacitance by an AC run within 0.5 %, each switch cell's on-resistance in both states by operating points within 3 %, the k1 cell's bottom-plate rise and fall into one unit within 20 %, and the CML buffer's tail current and static swing within 10 %. The swing at the input's peak in a 0.9 GHz transient is held within 15 %, because the tail carries about 7 % more in the transient than at DC (its drain moves at twice the LO frequency and couples into the bias line).
 
@@ -70,26 +73,73 @@ Every netlist in `spice/` is written by hand and takes its sizes from `spice/scp
 
 The LO path runs on vdd_lo, so that its current can be read on the extracted block. Phase B's LO lags phase A's by the phase code times 360/512 degrees.
 
-## LO path bench
+## Output network
 
-`tclsh eldtrim/eldtrim.tcl lo` is the bench `lo` of `signoff/scpa.toml`. It runs on the scpa cell at each corner: one 5-cycle transient at full code with phase A at 0 degrees and phase B at code 85 (59.77 degrees), both LO inputs sines of 400 mVppd at 1.05 V common mode from t = 0, the outputs into the series inductors and 2 x R_opt across them; and operating points with the sines stopped, at the LO's zero crossing and with each phase held at the sine's peak, high and then low. The bench fails unless each static state is driven within 1 mV of its level. Figures come from node voltages and source currents. Tail headroom is each tail node's least voltage less the VDSAT of a replica bias unit in the bench at the same corner.
+The output network is not part of the block, and the kit has no inductor model, so every bench uses one stated model of it, `benches/eldtrim/network.spice` (subcircuit scpa_network). On each side a series inductor of `l_series` resonates that side's array capacitance at a loaded Q of 1, and an ideal frequency-independent transformer of turns sqrt(100 ohm / (2 R_opt)) shows the 100 ohm differential load to the array as 2 x R_opt. The transformer is two voltage-controlled voltage sources on a grounded centre tap and a voltage-controlled current source on the primary that draws turns times the load current, because a current-controlled source on a zero-volt sense source left KLU without an operating point of the block. The network holds no other reactive element. `eldtrim size` reads the network's Q and load from this file, and the behavioural model takes them through the sizing. `eldtrim/network.tcl` refuses a file that holds a capacitor, a third inductor, a coupling or an inductor other than `l_series`.
 
-The schematic holds no LO wiring, so the bench puts the sizing table's estimate (`lo_wiring`, 100 fF) on each of the four LO lines. The bench is for the schematic. On the extracted block the rf bench will print the same figures from its own runs.
+## RF bench
 
-The table gives the schematic at each corner, from `signoff run signoff/scpa.toml`. The plan's targets are goals of `signoff/scpa.toml`, held to the worst corner.
+`tclsh eldtrim/eldtrim.tcl rf` is the bench `rf` of `signoff/scpa.toml`, on the scpa cell at each corner. It runs two transients of the block at full code into the stated network, phase B at phase code 85 (59.77 degrees, the nominal code until the calibration is built) and phase B aligned with phase A (code 0), and the operating points of the LO path. Both LO inputs are sines of 400 mVppd at 1.05 V common mode with a phase argument from t = 0. The transients take the settings of `eldtrim/transient.tcl` and are errors unless they pass the settling check. The sizing table's LO wiring estimate (100 fF a line) sits on each of the four LO lines, because the schematic holds none.
 
-| figure | target | tt | slow_hot | fast_cold |
+| figure | definition |
+|---|---|
+| pout_dbm | \|H1\|^2 / (2 x 100 ohm) of the differential load voltage in the last cycle |
+| hd1_v, hd3_dbc | peak fundamental at the load, and \|H3\| / \|H1\| |
+| loss_db | 20 log10 of the aligned run's \|H1\| over the nominal run's |
+| idd_ma | vdd, vdd_pa, vdd_lo and the bias source, each averaged over the last cycle |
+| eff_pct | Pout over the supply voltage times idd |
+| duty_min_pct to delay_ps | the LO path figures below, from the nominal transient and the operating points |
+| transients, core_minutes | the bench's transient count, and the CPU time of all its runs |
+
+The LO path figures come from node voltages and source currents. The operating points stop the sines and hold the LO at its zero crossing and at the sine's peak, each phase high and then low, and the bench fails unless each static state is driven within 1 mV of its level. Tail headroom is each tail node's least voltage less the VDSAT of a replica bias unit at the same corner. `tclsh eldtrim/eldtrim.tcl lo` still runs the same LO figures with its own 1 ps transient, for design work, but sign-off reads them from the rf bench.
+
+The table gives the schematic at each corner, from the `signoff run signoff/scpa.toml` of 2026-12-20 at 07:27. The LO path targets are goals of `signoff/scpa.toml`, held to the worst corner.
+
+| figure | limit or target | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| duty cycle of the four converter outputs (%) | 48 to 52 | 50.70 to 50.78 | 49.31 to 49.38 | 51.52 to 51.60 |
+| Pout (dBm) | at least 5 | 7.31 | 7.17 | 7.34 |
+| HD3 at phase code 85, before calibration (dBc) | at most -40 (-50 stretch) | -59.3 | -48.7 | -58.3 |
+| summing loss (dB) | 1.0 to 1.5 | 1.279 | 1.322 | 1.245 |
+| supply current, vdd + vdd_pa + vdd_lo + bias (mA) | at most 30 | 20.90 | 20.60 | 21.23 |
+| efficiency (%) | at least 15 (stretch) | 21.5 | 21.1 | 21.3 |
+| duty cycle of the four converter outputs (%) | 48 to 52 | 50.70 to 50.78 | 49.31 to 49.38 | 51.52 to 51.59 |
 | LO and complement from their rails, static LO (mV) | at most 50 | 0.0001 | 0.0008 | 0.0002 |
 | largest npn13G2 VCE (V) | at most 1.2 | 0.89 | 0.78 | 0.96 |
 | least npn13G2 VBE (V) | at least -0.4 | 0.57 | 0.48 | 0.63 |
 | tail headroom over VDSAT, transient / operating point (mV) | at least 50 | 163 / 163 | 83 / 214 | 121 / 121 |
-| vdd_lo current a phase, with the wiring estimate (mA) | at most 1.25 | 1.195 | 1.178 | 1.227 |
-| phase B's LO less its lag (ps) | | -2.4 | -2.2 | -2.9 |
-| block current, vdd + vdd_pa + vdd_lo + ibias (mA) | | 20.90 | 20.60 | 21.23 |
+| vdd_lo current a phase (mA) | at most 1.25 | 1.195 | 1.178 | 1.227 |
+| phase B's LO less its lag (ps) | | -2.5 | -2.2 | -2.9 |
 
-The duty cycle holds at the corners but not under device mismatch: a review read 46.9 to 54.6 % at tt over 8 mismatch seeds, and `signoff/pending` holds the mismatch runs of the LO path. The CML tail's headroom falls one for one with the LO's common mode, so the LO source must hold 1.05 V within about 50 mV.
+HD3 at the nominal code misses the -50 dBc stretch row at slow_hot, where the null has moved off code 85. The calibration, which picks the code at each corner, is the next part to build. The duty cycle holds at the corners but not under device mismatch: a review read 46.9 to 54.6 % at tt over 8 mismatch seeds, and `signoff/pending` holds the mismatch runs of the LO path. The CML tail's headroom falls one for one with the LO's common mode, so the LO source must hold 1.05 V within about 50 mV.
+
+## Carry bench
+
+`tclsh eldtrim/eldtrim.tcl carry` is the bench `carry`. It runs codes 0, 127, 128 and 255 at phase code 85, each a transient like the rf bench's. INL and DNL are taken from the fundamental amplitude A(c) at the load against the end-point line through the measured codes 0 and 255:
+
+```
+LSB = (A(255) - A(0)) / 255
+INL(c) = (A(c) - A(0)) / LSB - c
+DNL = INL(128) - INL(127)
+```
+
+Code 0 (every cell off) is simulated, not taken as zero. The bench prints `inl_lsb`, the larger of INL(127) and INL(128) in size, and `dnl_lsb`, the size of DNL, so that a large negative error cannot pass the rows' upper bounds, and the signed figures beside them. Code 0's fundamental is about 10 nV, so its settling check is taken against one LSB of full code instead of its own fundamental, which holds its H1 to 0.001 LSB between the last two cycles.
+
+The bench also builds the behavioural model at its corner (the kit's device figures simulated there, rails at zero as in the schematic) and prints the model's INL at 127 and 128 and its largest gap to the block's, which the stretch row `carry_model_gap` records. From the same sign-off run:
+
+| figure | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| INL at 127 / 128, block (LSB) | at most 1 in size | +0.116 / +0.160 | +0.238 / +0.293 | -0.100 / -0.067 |
+| DNL of 127 to 128, block (LSB) | at most 0.5 in size | +0.043 | +0.055 | +0.033 |
+| INL at 127 / 128, model (LSB) | | -0.287 / -0.286 | -0.361 / -0.361 | -0.382 / -0.381 |
+| model's gap to the block (LSB) | at most 0.2 | 0.446 | 0.654 | 0.314 |
+
+The model misses the 0.2 LSB agreement at every corner. It carries each switch's on-resistance to first order and leaves out the large-signal switching of one phase's edges while the other phase holds its plates, which bends the block the other way at 60 degrees. `tests/rf_block.test` runs the carry codes at the three corners on every CI and lists the three misses in `tests/known_misses`.
+
+## Code sweep
+
+`tclsh eldtrim/eldtrim.tcl sweep-code`, which `make` runs and CI does not, runs the block at tt and phase code 85 at 17 amplitude codes (0, 16 to 240 in steps of 16, and 255) with the rf bench's runs, and writes `doc/code_sweep.rst` (the table, naming its run) and `doc/code_sweep.svg`. Pout rises from -16.7 dBm at code 16 to 7.31 dBm at 255, and the supply current from 2.2 mA at code 0 to 20.9 mA. HD3 at the fixed phase code lies between -49.8 and -79 dBc, with its deepest point near code 192, because the code moves the cancellation's null.
+
+![Pout, HD3 and supply current against amplitude code at tt](doc/code_sweep.svg)
 
 ## Transient settings
 
@@ -109,7 +159,7 @@ The reference is a 1 ps maximum step with KLU. A finer run at reltol 1e-4 moved 
 
 The times are of eight runs side by side on eight cores, and include the operating point. The default solver at a 5 ps step did not finish either of two full-code runs in 38 minutes (stopped on 2026-12-20), so it is not in the table. The chosen settings are a 5 ps maximum step with KLU and 5 cycles from rest. Its H1 change sits close to the 0.05 % bound, and 2 ps is the fallback.
 
-From rest, 4 cycles were the fewest whose last two passed the settling check at tt, slow_hot and fast_cold, and from the near-steady start (top plates by `.ic`, each inductor's current by a current source that lets go after 1 ps) 3 cycles were, the least that eldtrim allows at Q = 1. The benches keep 5 cycles from rest, one over the fewest. With three runs side by side, a 6-cycle run at the chosen step took 5.3 to 5.6 core-minutes, so a 3-cycle run from the near-steady start would cost about 3 core-minutes. At 8.3 core-minutes a transient the 42 to 48 transients of a signed-off run would cost 350 to 400 core-minutes, against 2 core-minutes a transient in the CI budget. The lever left is the array's layout: the stand-in holds 20.8 wire resistors a unit, against the plan's aim of 4 or fewer, and `signoff/pending` holds it under the array.
+From rest, 4 cycles were the fewest whose last two passed the settling check at tt, slow_hot and fast_cold, and from the near-steady start (top plates by `.ic`, each inductor's current by a current source that lets go after 1 ps) 3 cycles were, the least that eldtrim allows at Q = 1. The benches keep 5 cycles from rest, one over the fewest. On the schematic block, whose LO path has its own operating point, slow_hot needs all 5 (4 leave H1 0.45 % unsettled), and the near-steady start does not carry over: 3 cycles from it left H1 10 % unsettled at tt (rf_block-1.4 in `tests/known_misses`), because the operating point at t = 0 holds the LO path at its sine's zero crossing, not where the running block's bottom plates sit. With three runs side by side, a 6-cycle run at the chosen step took 5.3 to 5.6 core-minutes, so a 3-cycle run from the near-steady start would cost about 3 core-minutes. At 8.3 core-minutes a transient the 42 to 48 transients of a signed-off run would cost 350 to 400 core-minutes, against 2 core-minutes a transient in the CI budget. The lever left is the array's layout: the stand-in holds 20.8 wire resistors a unit, against the plan's aim of 4 or fewer, and `signoff/pending` holds it under the array.
 
 ## Cells
 
@@ -146,12 +196,12 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 
 | folder | contents |
 |---|---|
-| eldtrim/ | Tcl packages and the command line: kit figures, sizing, the behavioural model, check-sizes, the ratio study, the LO path bench, the netlist load check, the sizing table reader and the hand calculation |
+| eldtrim/ | Tcl packages and the command line: kit figures, sizing, the behavioural model, check-sizes, the ratio study, the LO path, rf and carry benches, the code sweep, the DFT and settling check, the transient settings and their study, the network reader, the netlist load check, the sizing table reader and the hand calculation |
 | spice/ | hand-written netlists of the cells, the arrays, the LO path and the whole sub-array, and the sizing table that `eldtrim size` writes |
 | layout/ | Magic Tcl generators and the layout summary |
-| benches/ | ngspice decks; `benches/eldtrim/` holds the decks that eldtrim runs, and `benches/review/` the short decks that back the design review |
+| benches/ | ngspice decks; `benches/eldtrim/` holds the decks that eldtrim runs with the stated output network (`network.spice`), and `benches/review/` the short decks that back the design review |
 | signoff/ | `scpa.toml`, the locked `scpa.limits.toml`, `pending`, and `standin.toml` for the stand-in's extraction |
 | tests/ | tcltest suites, run by `tests/all.tcl`; `tests/known_misses` lists the cases that fail and may |
-| doc/ | `design_review.rst`, `ratio_study.md`, which `eldtrim study-ratio` writes, and `transient_cost.rst`, which `eldtrim transient-study` writes |
+| doc/ | `design_review.rst`, `ratio_study.md`, which `eldtrim study-ratio` writes, `transient_cost.rst`, which `eldtrim transient-study` writes, and the code sweep's table and plot, which `eldtrim sweep-code` writes |
 
 The tests end with the line `N passed, N failed`. A failing case that is listed in `tests/known_misses` is printed and does not fail the run, and a listed case that passes fails the run until it is taken off the list.
