@@ -296,3 +296,39 @@ A fresh reviewer got the requirements, the plan, the netlists and the bench, and
      - ``lo-7.21`` to ``lo-7.23`` in ``tests/lo.test``.
 
 The reviewer also found consistent: the VCE (at most 0.96 V, 1.06 V at fast_cold with the input common mode at 0.95 V), VBE (never below +0.45 V), the VDSAT replica at the tails' current density, the rails under a static LO and with the LO frozen at either peak, the keeper's latch margin (it latches between 1.0 and 1.3 times the first inverters at slow_hot), the current accounting, bias line ripple of 1.5 to 3.6 mV, start-up with vdd_lo ramped at slow_hot, and the bench's duty window, delay sign and wrap. It noted that the switch chain adds 1.3 to 2.2 % to the duty cycle at the bottom plates, the same on both sides, that ``ilo_ma`` halves the one vdd_lo current and so cannot show an imbalance between the phases, and that with the LO absent every VCE equals vdd_lo, a BVCES case rather than BVCEO. It did not check an extracted netlist, start-up at fast_cold, more than 8 mismatch seeds, mismatch at slow_hot, the ibias tolerance, or frequencies other than 0.9 GHz.
+
+RF and carry benches at schematic level
+---------------------------------------
+
+The rf and carry benches brought four changes to the plan. At code 0 every cell is off and the fundamental at the load is 4 to 16 nV, so its settling check compares a nanovolt with itself: at slow_hot code 0 changed by 0.32 % between its last two cycles while codes 127 to 255 passed. Code 0 is therefore checked against one LSB of full code (about 4 mV) instead of its own fundamental, which holds its H1 to 0.001 LSB between the last two cycles, and every other run keeps the plan's check on its own H1. The transformer of the stated network is two voltage-controlled voltage sources and a voltage-controlled current source that draws turns times the load current, because a current-controlled source on a zero-volt sense source left KLU without an operating point of the block. The LO path figures come from the rf bench's nominal transient and operating points, and the separate lo bench no longer runs in sign-off. The rf bench reads Pout, HD3, loss, supply current and efficiency as the plan defines them, and the carry bench prints INL and DNL as sizes.
+
+A fresh reviewer got the specification, the plan and these changes, and tried to break them in its own runs, which were copied from the sign-off run of 2026-12-20 07:27 and not kept in the project. Its four faults, and what was done about each, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The bench puts the 100 fF LO wiring estimate on each LO line of any netlist, so on the extracted block, which holds its own wiring, it would be counted twice. At fast_cold with 0, 100 and 200 fF a line the LO path draws 1.011, 1.227 and 1.445 mA a phase, so a block drawn to its sizing would read 1.44 mA against the 1.25 mA goal, with idd 0.43 mA and the duty cycle 0.1 % high.
+     - would refuse a good layout
+     - The rf and carry benches add the estimate only to a schematic (``--wiring auto``), and print ``lo_wiring_ff``. A netlist that carries Magic's extraction header gets none.
+     - rf-5.4
+   * - The LO goals name ``spec.lo_*.schematic``, a figure that exists only while the scpa cell has no layout. Once it is drawn the goals would judge the schematic or miss their figure, and the extracted LO figures would be held by stretch rows alone.
+     - goals would not guard the extracted block
+     - None while the scpa cell has no layout. The goals must move to the extracted figures when it is drawn, and ``release1:cell:scpa`` says so.
+     - ``signoff/pending``
+   * - Under a layout fault only nets labelled in the top cell can be probed, and the rf bench probes 14 inner nets of the LO path. The msb_cap_scale fault, planted in the layout, would then void the rf run and give no figures for its expected miss. The carry bench saved the same nets without using them.
+     - an expected miss without figures
+     - The carry bench now saves only the load, the top plates, the inductor currents and the supplies. The LO path's probed nets must be labelled in the top cell of the layout, and ``release1:cell:scpa`` says so.
+     - ``signoff/pending``
+   * - With vdd at 0 V, standing in for the deck trap that cut the predrivers off their supply, code 255 passed the settling check with H1 of 22 uV and 2.24 mA in all, so the rf bench would have printed Pout near -86 dBm and a passing idd, a broken deck read as a design miss.
+     - a broken run read as a figure
+     - From half scale up, a run is an error unless the fundamental at the load reaches a tenth of the ideal square wave's through the transformer and vdd and vdd_pa each draw at least 0.5 mA.
+     - rf-5.1 to rf-5.3
+
+The reviewer also found consistent: the code-0 reference, which moves INL by at most 0.0005 LSB, the cycle-to-cycle change at code 0 being the same slowly decaying mode as at the other codes, INL and DNL at slow_hot after 10 cycles within 0.002 LSB of 5 cycles and HD3 within 0.02 dB, the stated network against a plain 2 x R_opt load and a current-controlled transformer within 1.5 ppm at the load, the LO figures of the rf bench's KLU run against the lo bench's default solver within 0.001 % and 0.012 ps, and the printed Pout, efficiency, loss, INL and DNL by hand. It noted that the change in H1 from cycle 4 to 5 is 0.052 to 0.060 % at the three corners, within a factor of 2 of the 0.1 % bound, so an extracted netlist with a slower bias or LO node could trip it. It did not check an extracted netlist, mismatch, or the calibration, which is not built yet.
+
+On the block the near-steady start of the stand-in study does not carry over. From the state that a 5-cycle run held at the start of its last cycle, 3 cycles left H1 10.1 % unsettled at tt (rf_block-1.4 in ``tests/known_misses``), because the operating point at t = 0 holds the LO path at the sine's zero crossing, where the converters sit balanced, and not where the running block's bottom plates sit. The benches start from rest.

@@ -341,15 +341,25 @@ proc ::eldtrim::lo::options {arguments} {
 }
 
 # LO wiring a line in F: the sizing table's estimate, or --wiring in fF
+# With auto, the estimate goes only onto a schematic. An extracted netlist
+# (Magic's ext2spice header) already holds the LO lines' own wiring.
 proc ::eldtrim::lo::wiring {options table} {
     set value [dict get $options wiring]
+    if {$value eq "auto"} {
+        set value [expr {[extracted [dict get $options netlist]] ? 0 : "table"}]
+    }
     if {$value eq "table"} {
         return [::eldtrim::sizes::value $table lo_wiring]
     }
     if {![string is double -strict $value] || [string match -nocase *n* $value] || $value < 0} {
-        error "--wiring must be a capacitance in fF of zero or more, or table, not '$value'"
+        error "--wiring must be a capacitance in fF of zero or more, table or auto, not '$value'"
     }
     return [expr {$value * 1e-15}]
+}
+
+# Whether a netlist was extracted from a layout
+proc ::eldtrim::lo::extracted {path} {
+    return [regexp -line {^\*\s*NGSPICE file created from } [::eldtrim::handcalc::slurp $path]]
 }
 
 # Files that every run of the block needs: header, block, run parameters, bench

@@ -12,21 +12,32 @@ namespace eval ::eldtrim::rf {
     namespace export options files job run_wave figures power carry_figures rf_main carry_main
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable defaults {header {} netlist {} dir {} table spice/scpa_sizes.spice network benches/eldtrim/network.spice
-        phase 85 code 255 wiring table cycles {} start rest spec signoff/scpa.limits.toml corner {} model 1}
+        phase 85 code 255 wiring auto cycles {} start rest spec signoff/scpa.limits.toml corner {} model 1}
     variable freq 0.9e9
     variable full_code 255
     variable carry_codes {0 127 128 255}
 
     # Columns of a run's data file, in the order of its wrdata line
-    variable columns [concat $::eldtrim::lo::columns {load_p load_n supply top_p top_n i_lp i_ln}]
-    variable vectors {
-        v(xdut.xa.lo) v(xdut.xa.lob) v(xdut.xb.lo) v(xdut.xb.lob)
-        v(lo_a_p) v(lo_a_n) v(lo_b_p) v(lo_b_n)
-        v(xdut.xa.cml_p) v(xdut.xa.cml_n) v(xdut.xb.cml_p) v(xdut.xb.cml_n) v(xdut.xa.xcml.tail) v(xdut.xb.xcml.tail)
-        v(xdut.xa.xconv.xcp.tail) v(xdut.xa.xconv.xcn.tail) v(xdut.xb.xconv.xcp.tail) v(xdut.xb.xconv.xcn.tail)
-        vdd_source#branch vpa_source#branch vlo_source#branch vbias_source#branch
-        v(load_p) v(load_n) v(vdd) v(out_p) v(out_n) l.xnet.lp#branch l.xnet.ln#branch
-    }
+    # Runs that give the LO path figures probe its inner nets as well.
+    variable columns [dict create \
+        load {i_vdd i_pa i_lo i_bias load_p load_n supply top_p top_n i_lp i_ln} \
+        lo [concat $::eldtrim::lo::columns {load_p load_n supply top_p top_n i_lp i_ln}]]
+    variable vectors [dict create \
+        load {vdd_source#branch vpa_source#branch vlo_source#branch vbias_source#branch
+            v(load_p) v(load_n) v(vdd) v(out_p) v(out_n) l.xnet.lp#branch l.xnet.ln#branch} \
+        lo {v(xdut.xa.lo) v(xdut.xa.lob) v(xdut.xb.lo) v(xdut.xb.lob)
+            v(lo_a_p) v(lo_a_n) v(lo_b_p) v(lo_b_n)
+            v(xdut.xa.cml_p) v(xdut.xa.cml_n) v(xdut.xb.cml_p) v(xdut.xb.cml_n) v(xdut.xa.xcml.tail) v(xdut.xb.xcml.tail)
+            v(xdut.xa.xconv.xcp.tail) v(xdut.xa.xconv.xcn.tail) v(xdut.xb.xconv.xcp.tail) v(xdut.xb.xconv.xcn.tail)
+            vdd_source#branch vpa_source#branch vlo_source#branch vbias_source#branch
+            v(load_p) v(load_n) v(vdd) v(out_p) v(out_n) l.xnet.lp#branch l.xnet.ln#branch}]
+
+    # Least fundamental at the load, as a fraction of the ideal square wave's
+    # through the transformer, and least current of vdd and vdd_pa
+    # A deck that cuts the drivers off their supply reads microvolts and
+    # about 2 mA in all at full code, so such a run is an error, not a figure.
+    variable alive_fraction 0.1
+    variable alive_ma 0.5
 }
 
 # Parse the command line of the rf and carry benches
@@ -92,10 +103,15 @@ proc ::eldtrim::rf::files {options table} {
 
 # Build one transient of the block at a code and phase code
 # Start is empty for a run from rest, or holds the top plates, inductor
-# currents and R_opt of a near-steady start.
-proc ::eldtrim::rf::job {folder files settings code phase {start {}}} {
+# currents and R_opt of a near-steady start. Probes are load, or lo for the
+# LO path's inner nets as well.
+proc ::eldtrim::rf::job {folder files settings code phase {start {}} {probes load}} {
     variable freq
     variable vectors
+    if {![dict exists $vectors $probes]} {
+        error "unknown probe set '$probes'"
+    }
+    set saved [dict get $vectors $probes]
     set period [expr {1.0 / $freq}]
     lassign [::eldtrim::transient::control_lines $settings $period] options tran
     set run [dict get $files lo_run.spice]
@@ -119,15 +135,18 @@ proc ::eldtrim::rf::job {folder files settings code phase {start {}}} {
     }
     set deck [list "Transient of the SCPA sub-array into the stated network" ".include header.spice" \
         ".include dut.spice" ".include lo_run.spice" ".include network.spice" ".include block_bench.spice" \
-        ".include code.spice" {*}$options "" ".control" "set num_threads=1" "save [join $vectors]" $tran \
-        "linearize [join $vectors]" "wrdata block_wave.txt [join $vectors]" "rusage everything" ".endc" ".end"]
+        ".include code.spice" {*}$options "" ".control" "set num_threads=1" "save [join $saved]" $tran \
+        "linearize [join $saved]" "wrdata block_wave.txt [join $saved]" "rusage everything" ".endc" ".end"]
     return [list $folder block.sp [concat $files [list code.spice "[join $lines \n]\n" block.sp "[join $deck \n]\n"]]]
 }
 
 # Read a run's data file, with the differential load voltage
-proc ::eldtrim::rf::run_wave {folder} {
+proc ::eldtrim::rf::run_wave {folder {probes load}} {
     variable columns
-    set wave [::eldtrim::lo::read_wave [file join $folder block_wave.txt] $columns]
+    if {![dict exists $columns $probes]} {
+        error "unknown probe set '$probes'"
+    }
+    set wave [::eldtrim::lo::read_wave [file join $folder block_wave.txt] [dict get $columns $probes]]
     dict set wave load [lmap p [dict get $wave load_p] n [dict get $wave load_n] {expr {$p - $n}}]
     return $wave
 }
@@ -161,6 +180,27 @@ proc ::eldtrim::rf::figures {wave cycles {reference 0.0}} {
     }
     dict set result steady $steady
     return $result
+}
+
+# Refuse a run whose block is dead: too little fundamental or driver current at a code
+# Codes below half scale are not checked.
+proc ::eldtrim::rf::alive {run code vdd turns} {
+    variable alive_fraction
+    variable alive_ma
+    variable full_code
+    if {$code < $full_code / 2} {
+        return
+    }
+    set least [expr {$alive_fraction * $turns * 4.0 / acos(-1) * $vdd * $code / $full_code}]
+    set fundamental [::eldtrim::dft::magnitude [dict get $run h1]]
+    if {$fundamental < $least} {
+        error [format "the block looks dead at code %d: H1 at the load is %.4g V, under %.4g V" $code $fundamental $least]
+    }
+    foreach name {idd_vdd_ma idd_pa_ma} {
+        if {[dict get $run $name] < $alive_ma} {
+            error [format "the block looks dead at code %d: %s is %.4g mA, under %.4g mA" $code $name [dict get $run $name] $alive_ma]
+        }
+    }
 }
 
 # Pout, HD3, loss and efficiency from the harmonics at the load
@@ -220,7 +260,7 @@ proc ::eldtrim::rf::rf_main {arguments} {
     set dir [dict get $options dir]
     set files [files $options $table]
 
-    set jobs [list [job [file join $dir nominal] $files $settings $full_code $phase] \
+    set jobs [list [job [file join $dir nominal] $files $settings $full_code $phase {} lo] \
         [job [file join $dir aligned] $files $settings $full_code 0]]
     set static [::eldtrim::handcalc::slurp [file join $root benches eldtrim lo_static.sp]]
     lappend jobs [list [file join $dir static] lo_static.sp [concat $files [list lo_static.sp $static]]]
@@ -228,9 +268,13 @@ proc ::eldtrim::rf::rf_main {arguments} {
     lassign [::eldtrim::kit::run_all $jobs] nominal_log aligned_log static_log
 
     # Harmonics of both runs, each settled
-    set nominal_wave [run_wave [file join $dir nominal]]
+    set nominal_wave [run_wave [file join $dir nominal] lo]
     set nominal [figures $nominal_wave $cycles]
     set aligned [figures [run_wave [file join $dir aligned]] $cycles]
+    set vdd [dict get $nominal supply_v]
+    set turns [::eldtrim::sizes::value $table turns]
+    alive $nominal $full_code $vdd $turns
+    alive $aligned $full_code $vdd $turns
     set result [power [dict get $nominal h1] [dict get $nominal h3] [dict get $aligned h1] \
         [dict get $network load] [dict get $nominal supply_v] [dict get $nominal idd_ma]]
     set printed [dict create pout_dbm [dict get $result pout_dbm] hd1_v [dict get $result hd1_v] \
@@ -242,11 +286,12 @@ proc ::eldtrim::rf::rf_main {arguments} {
     }
 
     # LO path figures from the nominal run and the operating points
-    set vdd [::eldtrim::handcalc::printed $static_log vdd_lo]
-    set lo [::eldtrim::lo::figures $nominal_wave $static_log $vdd [expr {1.0 / $freq}] $cycles $phase]
+    set vdd_lo [::eldtrim::handcalc::printed $static_log vdd_lo]
+    set lo [::eldtrim::lo::figures $nominal_wave $static_log $vdd_lo [expr {1.0 / $freq}] $cycles $phase]
     foreach name {duty_min_pct duty_max_pct rail_mv vce_max_v vbe_min_v headroom_mv headroom_op_mv ilo_ma delay_ps} {
         dict set printed $name [dict get $lo $name]
     }
+    dict set printed lo_wiring_ff [expr {1e15 * [::eldtrim::lo::wiring $options $table]}]
     dict set printed transients 2
     dict set printed core_minutes [core_minutes [list $nominal_log $aligned_log $static_log]]
     report $printed
@@ -302,13 +347,15 @@ proc ::eldtrim::rf::model_gap {model phase bench} {
 }
 
 # Settled fundamentals of the carry codes' runs, code 0 against one LSB of full code
-proc ::eldtrim::rf::measure_codes {dir cycles} {
+# Each run from half scale up must show a live block.
+proc ::eldtrim::rf::measure_codes {dir cycles turns} {
     variable carry_codes
     variable full_code
     set amplitudes [dict create]
     foreach code [lsort -integer -decreasing $carry_codes] {
         set reference [expr {$code == 0 ? [dict get $amplitudes $full_code] / $full_code : 0.0}]
         set run [figures [run_wave [file join $dir code$code]] $cycles $reference]
+        alive $run $code [dict get $run supply_v] $turns
         dict set amplitudes $code [::eldtrim::dft::magnitude [dict get $run h1]]
         puts [format "carry: code %3d  H1 %.6f V" $code [dict get $amplitudes $code]]
     }
@@ -332,7 +379,7 @@ proc ::eldtrim::rf::carry_main {arguments} {
     # Fundamental of every code, each settled
     # With every cell off the fundamental is near zero, so code 0 settles
     # against a thousandth of an LSB, taken from the full code.
-    set amplitudes [measure_codes $dir $cycles]
+    set amplitudes [measure_codes $dir $cycles [::eldtrim::sizes::value $table turns]]
     set printed [carry_figures $amplitudes]
     dict set printed zero_hd1_v [dict get $amplitudes 0]
     dict set printed full_hd1_v [dict get $amplitudes 255]

@@ -321,6 +321,7 @@ proc ::eldtrim::sweep::code_main {arguments} {
         if {[catch {
             set run [::eldtrim::rf::figures [::eldtrim::rf::run_wave [file join $dir code$code]] $cycles \
                 [expr {$code == 0 ? $reference : 0.0}]]
+            ::eldtrim::rf::alive $run $code [dict get $run supply_v] [::eldtrim::sizes::value $sizes turns]
             set result [::eldtrim::rf::power [dict get $run h1] [dict get $run h3] [dict get $run h1] \
                 $load [dict get $run supply_v] [dict get $run idd_ma]]
         } message]} {

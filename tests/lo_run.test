@@ -78,7 +78,7 @@ test lo_run-2.7 {the LO wiring from the table, in fF, and a bad value} {
     list [eldtrim::lo::wiring {wiring table} $table] [eldtrim::lo::wiring {wiring 50} $table] \
         [failure {eldtrim::lo::wiring {wiring 5O} $table}] [failure {eldtrim::lo::wiring {wiring -1} $table}] \
         [failure {eldtrim::lo::wiring {wiring table} {}}]
-} {1e-13 5e-14 {--wiring must be a capacitance in fF of zero or more, or table, not '5O'} {--wiring must be a capacitance in fF of zero or more, or table, not '-1'} {the sizing table has no lo_wiring}}
+} {1e-13 5e-14 {--wiring must be a capacitance in fF of zero or more, table or auto, not '5O'} {--wiring must be a capacitance in fF of zero or more, table or auto, not '-1'} {the sizing table has no lo_wiring}}
 
 puts "lo_run: runs side by side"
 

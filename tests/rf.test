@@ -49,7 +49,7 @@ proc bounds {name} {
 # currents flow into them, so the columns carry them negated.
 proc synthetic {cycles h1 h3 ring currents} {
     global period pi
-    set columns $::eldtrim::rf::columns
+    set columns [dict get $::eldtrim::rf::columns lo]
     set wave [dict create]
     foreach column $columns {
         dict set wave $column {}
@@ -200,7 +200,7 @@ test rf-3.3 {a garbled waveform file fails} {
     file delete -force [file join $work garbled]
     file mkdir [file join $work garbled]
     file copy [file join $cases rf_wave_garbled.txt] [file join $work garbled block_wave.txt]
-    string match "*which is not a number" [failure {eldtrim::rf::run_wave [file join $work garbled]}]
+    string match "*which is not a number" [failure {eldtrim::rf::run_wave [file join $work garbled] lo}]
 } 1
 
 test rf-3.4 {a run folder without its waveform file fails} {
@@ -249,5 +249,38 @@ test rf-4.4 {a missing netlist is refused} {
 test rf-4.5 {the chosen settings' cycle count is the default} {
     dict get [eldtrim::rf::options $base] cycles
 } 5
+
+puts "rf: a dead block and the LO wiring estimate"
+
+# The ideal fundamental at full code is turns x 4/pi x 1.2 V; the floor is a tenth of it
+set turns [eldtrim::sizes::value [eldtrim::sizes::read spice/scpa_sizes.spice] turns]
+set floor [expr {0.1 * $turns * 4.0 / acos(-1) * 1.2}]
+
+test rf-5.1 {a full-code fundamental just under the floor fails and one just over passes} {
+    set under [dict create h1 [list [expr {0.999 * $floor}] 0.0] idd_vdd_ma 9.0 idd_pa_ma 9.5]
+    set over [dict create h1 [list [expr {1.001 * $floor}] 0.0] idd_vdd_ma 9.0 idd_pa_ma 9.5]
+    list [string match "the block looks dead at code 255: H1 *" [failure {eldtrim::rf::alive $under 255 1.2 $turns}]] \
+        [failure {eldtrim::rf::alive $over 255 1.2 $turns}]
+} {1 {no error}}
+
+test rf-5.2 {a driver current just under 0.5 mA fails on either supply} {
+    set healthy [list [expr {10.0 * $floor}] 0.0]
+    list [string match "*idd_vdd_ma is 0.499 mA*" [failure {eldtrim::rf::alive [dict create h1 $healthy idd_vdd_ma 0.499 idd_pa_ma 9.5] 255 1.2 $turns}]] \
+        [string match "*idd_pa_ma is 0.499 mA*" [failure {eldtrim::rf::alive [dict create h1 $healthy idd_vdd_ma 9.0 idd_pa_ma 0.499] 255 1.2 $turns}]] \
+        [failure {eldtrim::rf::alive [dict create h1 $healthy idd_vdd_ma 0.501 idd_pa_ma 0.501] 255 1.2 $turns}]
+} {1 1 {no error}}
+
+test rf-5.3 {the floor scales with the code, and codes under half scale are not checked} {
+    set half [list [expr {1.001 * $floor * 127 / 255.0}] 0.0]
+    list [failure {eldtrim::rf::alive [dict create h1 $half idd_vdd_ma 9.0 idd_pa_ma 9.5] 127 1.2 $turns}] \
+        [failure {eldtrim::rf::alive [dict create h1 {0.0 0.0} idd_vdd_ma 0.0 idd_pa_ma 0.0] 126 1.2 $turns}]
+} {{no error} {no error}}
+
+test rf-5.4 {the LO wiring estimate goes onto a schematic and not onto an extracted netlist} {
+    set table [eldtrim::sizes::read spice/scpa_sizes.spice]
+    list [expr {1e15 * [eldtrim::lo::wiring {wiring auto netlist spice/scpa.spice} $table]}] \
+        [eldtrim::lo::wiring [list wiring auto netlist [file join $cases extracted_header.spice]] $table] \
+        [expr {1e15 * [eldtrim::lo::wiring [list wiring table netlist [file join $cases extracted_header.spice]] $table]}]
+} {100.0 0.0 100.0}
 
 cleanupTests

@@ -57,7 +57,7 @@ puts [format "rf_block: %.1f core-minutes in %.1f minutes" [eldtrim::rf::core_mi
 set carry [dict create]
 set steady {}
 foreach name $corner_names {
-    dict set carry $name [eldtrim::rf::carry_figures [eldtrim::rf::measure_codes [file join $work $name] $cycles]]
+    dict set carry $name [eldtrim::rf::carry_figures [eldtrim::rf::measure_codes [file join $work $name] $cycles [eldtrim::sizes::value $table turns]]]
     puts [format "rf_block: %-9s carry INL %+.3f %+.3f LSB, DNL %+.3f LSB" $name \
         [dict get $carry $name inl_127_lsb] [dict get $carry $name inl_128_lsb] [dict get $carry $name dnl_step_lsb]]
 }
