@@ -12,7 +12,7 @@ CELLS = scpa_unit scpa_unit_dummy scpa_switch_k1 scpa_switch_k16 scpa_slice16
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = scpa_unit scpa_unit_dummy scpa_switch scpa_slice16 scpa_array cml_buffer cml_to_cmos scpa_bias scpa_phase scpa
 
-.PHONY: all build size netlists layouts test block-cost sweep-code clean
+.PHONY: all build size netlists layouts test block-cost sweep-code phase-sweep clean
 
 all: build sweep-code
 
@@ -38,6 +38,10 @@ block-cost: size
 # Sweep the amplitude code of the whole block at tt into doc/code_sweep.*
 sweep-code: size
 	tclsh eldtrim/eldtrim.tcl sweep-code
+
+# Check the phase calibration against a sweep of the phase code into doc/phase_sweep.* (about 90 transients, outside CI)
+phase-sweep: size
+	tclsh eldtrim/eldtrim.tcl sweep
 
 layouts: size
 	@$(MAKE) --no-print-directory $(GDS)

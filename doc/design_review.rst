@@ -27,7 +27,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - An AC-coupled self-biased CML-to-CMOS converter rests at its trip point under a static LO and stores a start-up offset (duty cycle 60.7 %, HD3 about -32 dBc).
      - blocks hd3 and the linearity rows
      - Only the DC-coupled NMOS pair with a PMOS mirror load is used.
-     - The rf bench (``eldtrim rf``) prints every converter output's duty cycle and the LO and its complement under a static LO from its own runs, and goals of ``signoff/scpa.toml`` hold them within 50 +/- 2 % and 50 mV at every corner. The schematic reads 49.3 to 51.6 % and under 1 uV. The layout is not drawn yet (``release1:cell:cml-to-cmos``).
+     - The rf bench (``eldtrim calibrate``) prints every converter output's duty cycle and the LO and its complement under a static LO from its own runs, and goals of ``signoff/scpa.toml`` hold them within 50 +/- 2 % and 50 mV at every corner. The schematic reads 49.3 to 51.6 % and under 1 uV. The layout is not drawn yet (``release1:cell:cml-to-cmos``).
    * - The residual HD3 applied the network's third-harmonic attenuation to a ratio measured at the load, which already holds it (9 dB too optimistic).
      - false margin on hd3_mc
      - The model's own network applies the attenuation once, and the linearity bench reads nothing from other benches.
@@ -35,7 +35,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - The planted 1.2 capacitor scale reads -41.2 dBc at tt in the prototype, inside the hd3 row, so that fault would not fail.
      - the faults check fails
      - The entry stays with its miss listed. A second entry holds the same patch against the dnl row. The design is not changed.
-     - Not built yet (``release1:fault:msb_cap_scale``, ``release1:fault:msb_cap_scale_dnl``). The expected miss stays in ``signoff/pending``.
+     - The fault entry msb_cap_scale in ``signoff/scpa.toml`` plants the schematic half of the patch (``tests/faults/msb_cap_scale.patch``) on every CI run. On the project's block the calibrated rf bench reads -38.8, -38.9 and -39.1 dBc at tt, slow_hot and fast_cold (signoff run of 2026-12-20 07:51), so the hd3 row catches it, unlike the review's prototype. The layout half and the dnl entry are not built yet (``release1:fault:msb_cap_scale``, ``release1:fault:msb_cap_scale_dnl``).
    * - LO sources delayed by a period plus their phase start late, so a 3-cycle run is unsettled (-31.7 dBc at 60 degrees).
      - blocks hd3
      - Sources are sines with a phase argument from t = 0, and every transient compares its last two cycles.
@@ -43,7 +43,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - The phasor model repeats every 120 degrees, so a search over all 512 codes picked a mirror minimum at slow_hot (-32.0 dBc, loss 1.59 dB).
      - blocks hd3, cancel_loss
      - The argmin searches codes 1 to 170, ties to the lower code.
-     - Not built yet (``release1:study:argmin-tests``, ``release1:study:calibration``).
+     - The rf bench calibrates with ``eldtrim/calibrate.tcl``, whose argmin tests (``tests/calibrate.test``) hold unequal tables in both orders, a tie, a deeper minimum at code 427 that must lose to code 84, a branch that wraps from 511 to 0, a single entry, and empty or garbled tables that must fail. The brute-force sweep of 41 codes (``doc/phase_sweep.rst``, run of 2026-12-20) found no lower HD3 off the fitted code at tt or slow_hot.
    * - At 2 minutes a transient the CI budget needs about 171 core-minutes.
      - blocks CI on 2 cores
      - Mismatch weights come from operating points, switches use few wide fingers, and the extracted transient is timed.
@@ -55,7 +55,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - Accepting a fitted code one step from the swept minimum allows -48.2 dBc against the -50 dBc stretch row.
      - degrades hd3 margin
      - The fit must land on the swept code, and the rf bench refits once with its verification run.
-     - Not built yet (``release1:study:calibration``).
+     - The rf bench runs the fit's code, refits with every run and moves at most once (calibrate-3.1 to 3.3 on a two-phase model). The sweep of 41 codes around the fitted code (``eldtrim sweep``, 84 transients, run of 2026-12-20, ``doc/phase_sweep.rst``) landed on the fitted code at tt (85, -59.27 dBc) and slow_hot (84, -59.14 dBc), one code either side costing 2.5 to 10 dB, and ``tests/phase_sweep.test`` holds the committed table to the same-code criterion on every CI run.
 
 Second review of the plan
 -------------------------

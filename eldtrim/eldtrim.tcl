@@ -20,7 +20,7 @@ proc usage {{status 2}} {
     puts stderr "       tclsh eldtrim/eldtrim.tcl study-ratio \[--ratios LIST] \[--table FILE] \[--output FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl lo \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--table FILE]"
     puts stderr "           \[--cycles N] \[--phase CODE] \[--code CODE]"
-    puts stderr "       tclsh eldtrim/eldtrim.tcl rf|carry \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--corner NAME]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl calibrate|carry \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--corner NAME]"
     puts stderr "           \[--phase CODE] \[--code CODE] \[--cycles N] \[--table FILE] \[--network FILE] \[--model 0|1]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl netlists NETLIST..."
     puts stderr "       tclsh eldtrim/eldtrim.tcl transient-study \[--search {SETTING FIRST LAST}] \[--hd3 CODE] \[--settings LIST]"
@@ -28,6 +28,8 @@ proc usage {{status 2}} {
     puts stderr "       tclsh eldtrim/eldtrim.tcl block-cost \[--cycles N] \[--table FILE] \[--netlist FILE] \[--dir FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl sweep-code \[--codes LIST] \[--phase CODE] \[--width N] \[--dir FOLDER]"
     puts stderr "           \[--output-table FILE] \[--output-plot FILE]"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl sweep \[--corners LIST] \[--span CODES] \[--width N] \[--dir FOLDER]"
+    puts stderr "           \[--output-table FILE] \[--output-data FILE] \[--output-plot FILE]"
     exit $status
 }
 
@@ -48,7 +50,7 @@ proc main {arguments} {
         lo {
             set code [catch {eldtrim::lo::main $rest} message]
         }
-        rf {
+        calibrate {
             set code [catch {eldtrim::rf::rf_main $rest} message]
         }
         carry {
@@ -65,6 +67,9 @@ proc main {arguments} {
         }
         sweep-code {
             set code [catch {package require eldtrim::sweep; eldtrim::sweep::code_main $rest} message]
+        }
+        sweep {
+            set code [catch {package require eldtrim::sweep; eldtrim::sweep::phase_main $rest} message]
         }
         help - -h - --help {
             usage 0

@@ -12,3 +12,4 @@ package ifneeded eldtrim::transient 0.1 [list source [file join $dir transient.t
 package ifneeded eldtrim::network 0.1 [list source [file join $dir network.tcl]]
 package ifneeded eldtrim::rf 0.1 [list source [file join $dir rf.tcl]]
 package ifneeded eldtrim::sweep 0.1 [list source [file join $dir sweep.tcl]]
+package ifneeded eldtrim::calibrate 0.1 [list source [file join $dir calibrate.tcl]]

@@ -7,6 +7,7 @@ package require eldtrim::dft
 package require eldtrim::lo
 package require eldtrim::transient
 package require eldtrim::network
+package require eldtrim::calibrate
 
 namespace eval ::eldtrim::rf {
     namespace export options files job run_wave figures power carry_figures rf_main carry_main
@@ -246,7 +247,84 @@ proc ::eldtrim::rf::report {figures} {
     }
 }
 
-# RF bench: the phase code and the aligned phases at full code, and the LO path's operating points
+# Ratio of |H3| to |H1| of a run, in dBc
+proc ::eldtrim::rf::dbc {run} {
+    set third [::eldtrim::dft::magnitude [dict get $run h3]]
+    set fundamental [::eldtrim::dft::magnitude [dict get $run h1]]
+    return [expr {$third > 0 ? 20.0 * log10($third / $fundamental) : -400.0}]
+}
+
+# Run phase B at more codes at full code, each settled and alive
+proc ::eldtrim::rf::more_runs {codes dir files settings turns} {
+    variable full_code
+    set jobs [lmap code $codes {job [file join $dir code$code] $files $settings $full_code $code}]
+    set logs [::eldtrim::kit::run_all $jobs]
+    set runs [dict create]
+    foreach code $codes {
+        set run [figures [run_wave [file join $dir code$code]] [dict get $settings cycles]]
+        alive $run $full_code [dict get $run supply_v] $turns
+        dict set runs $code $run
+    }
+    return [list $runs $logs]
+}
+
+# Runs as {code h1 h3} for the fit
+proc ::eldtrim::rf::phasors {runs} {
+    lmap code [dict keys $runs] {list $code [dict get $runs $code h1] [dict get $runs $code h3]}
+}
+
+# Calibrate the phase code from the runs so far, a dict of code to run figures
+# The fit's argmin over the nominal branch is run, the fit is redone with
+# every run, and a code that the refit moves to is run as well, once.
+proc ::eldtrim::rf::calibrate {runs dir files settings turns} {
+    set logs {}
+    set first [::eldtrim::calibrate::argmin [::eldtrim::calibrate::predict [phasors $runs]]]
+    set code $first
+    set moved {}
+    if {![dict exists $runs $first]} {
+        puts "calibrate: the fit of [dict size $runs] runs picks code $first; running it"
+        lassign [more_runs [list $first] $dir $files $settings $turns] fresh fresh_logs
+        set runs [dict merge $runs $fresh]
+        lappend logs {*}$fresh_logs
+        set second [::eldtrim::calibrate::argmin [::eldtrim::calibrate::predict [phasors $runs]]]
+        if {$second != $first} {
+            set code $second
+            set moved $second
+            if {![dict exists $runs $second]} {
+                puts "calibrate: the refit of [dict size $runs] runs moves to code $second; running it"
+                lassign [more_runs [list $second] $dir $files $settings $turns] fresh fresh_logs
+                set runs [dict merge $runs $fresh]
+                lappend logs {*}$fresh_logs
+            }
+        }
+    }
+    return [dict create code $code first $first moved $moved runs $runs logs $logs \
+        predicted [::eldtrim::calibrate::predict [phasors $runs]]]
+}
+
+# Print the calibration table: each run's code, |H3| / |H1| predicted by the last fit and simulated
+proc ::eldtrim::rf::print_table {calibration} {
+    set predicted [dict get $calibration predicted]
+    puts [format "calibration: %6s %16s %16s" code "predicted (dBc)" "simulated (dBc)"]
+    foreach code [lsort -integer [dict keys [dict get $calibration runs]]] {
+        if {[dict exists $predicted $code]} {
+            set guess [format %16.2f [expr {20.0 * log10([dict get $predicted $code])}]]
+        } else {
+            set guess [format %16s "off the branch"]
+        }
+        puts [format "calibration: %6d %s %16.2f%s" $code $guess [dbc [dict get $calibration runs $code]] \
+            [expr {$code == [dict get $calibration code] ? "  chosen" : ""}]]
+    }
+    set best [::eldtrim::calibrate::argmin $predicted]
+    puts [format "calibration: the first fit picked code %d, the last fit's least is %.2f dBc at code %d%s" \
+        [dict get $calibration first] [expr {20.0 * log10([dict get $predicted $best])}] $best \
+        [expr {[dict get $calibration moved] ne "" ? ", and the refit moved the code once" : ""}]]
+}
+
+# RF bench: calibrate phase B at full code, then read the chosen code's run
+# The nominal and aligned runs and the LO path's operating points go side by
+# side. The nominal run also gives the uncalibrated HD3 and the LO path's
+# figures, and the aligned run the uncancelled fundamental for the loss.
 proc ::eldtrim::rf::rf_main {arguments} {
     variable root
     variable freq
@@ -257,32 +335,42 @@ proc ::eldtrim::rf::rf_main {arguments} {
     set settings [::eldtrim::transient::settings [dict create cycles [dict get $options cycles]]]
     set cycles [dict get $settings cycles]
     set phase [dict get $options phase]
+    if {$phase == 0} {
+        error "the nominal phase code must not be the aligned code 0"
+    }
     set dir [dict get $options dir]
     set files [files $options $table]
+    set turns [::eldtrim::sizes::value $table turns]
 
-    set jobs [list [job [file join $dir nominal] $files $settings $full_code $phase {} lo] \
-        [job [file join $dir aligned] $files $settings $full_code 0]]
+    set jobs [list [job [file join $dir code$phase] $files $settings $full_code $phase {} lo] \
+        [job [file join $dir code0] $files $settings $full_code 0]]
     set static [::eldtrim::handcalc::slurp [file join $root benches eldtrim lo_static.sp]]
     lappend jobs [list [file join $dir static] lo_static.sp [concat $files [list lo_static.sp $static]]]
-    puts "rf: full code at phase codes $phase and 0, $cycles cycles from rest, and the LO path's operating points, one thread each"
+    puts "calibrate: full code at phase codes $phase and 0, $cycles cycles from rest, and the LO path's operating points, one thread each"
     lassign [::eldtrim::kit::run_all $jobs] nominal_log aligned_log static_log
 
     # Harmonics of both runs, each settled
-    set nominal_wave [run_wave [file join $dir nominal] lo]
+    set nominal_wave [run_wave [file join $dir code$phase] lo]
     set nominal [figures $nominal_wave $cycles]
-    set aligned [figures [run_wave [file join $dir aligned]] $cycles]
-    set vdd [dict get $nominal supply_v]
-    set turns [::eldtrim::sizes::value $table turns]
-    alive $nominal $full_code $vdd $turns
-    alive $aligned $full_code $vdd $turns
-    set result [power [dict get $nominal h1] [dict get $nominal h3] [dict get $aligned h1] \
-        [dict get $network load] [dict get $nominal supply_v] [dict get $nominal idd_ma]]
+    set aligned [figures [run_wave [file join $dir code0]] $cycles]
+    alive $nominal $full_code [dict get $nominal supply_v] $turns
+    alive $aligned $full_code [dict get $aligned supply_v] $turns
+
+    # Calibrate, and read the chosen code's run
+    set runs [dict create $phase $nominal 0 $aligned]
+    set calibration [calibrate $runs $dir $files $settings $turns]
+    set chosen [dict get $calibration code]
+    set final [dict get $calibration runs $chosen]
+    print_table $calibration
+    set result [power [dict get $final h1] [dict get $final h3] [dict get $aligned h1] \
+        [dict get $network load] [dict get $final supply_v] [dict get $final idd_ma]]
     set printed [dict create pout_dbm [dict get $result pout_dbm] hd1_v [dict get $result hd1_v] \
-        hd3_dbc [dict get $result hd3_dbc] loss_db [dict get $result loss_db] idd_ma [dict get $nominal idd_ma] \
-        eff_pct [dict get $result eff_pct] aligned_hd1_v [::eldtrim::dft::magnitude [dict get $aligned h1]] \
-        aligned_hd3_dbc [expr {20.0 * log10([::eldtrim::dft::magnitude [dict get $aligned h3]] / [::eldtrim::dft::magnitude [dict get $aligned h1]])}]]
+        hd3_dbc [dict get $result hd3_dbc] loss_db [dict get $result loss_db] idd_ma [dict get $final idd_ma] \
+        eff_pct [dict get $result eff_pct] phase_code $chosen fitted_code [dict get $calibration first] \
+        nominal_code $phase nominal_hd3_dbc [dbc $nominal] aligned_hd1_v [::eldtrim::dft::magnitude [dict get $aligned h1]] \
+        aligned_hd3_dbc [dbc $aligned]]
     foreach name {idd_vdd_ma idd_pa_ma idd_lo_ma ibias_ma} {
-        dict set printed $name [dict get $nominal $name]
+        dict set printed $name [dict get $final $name]
     }
 
     # LO path figures from the nominal run and the operating points
@@ -292,8 +380,9 @@ proc ::eldtrim::rf::rf_main {arguments} {
         dict set printed $name [dict get $lo $name]
     }
     dict set printed lo_wiring_ff [expr {1e15 * [::eldtrim::lo::wiring $options $table]}]
-    dict set printed transients 2
-    dict set printed core_minutes [core_minutes [list $nominal_log $aligned_log $static_log]]
+    set logs [concat [list $nominal_log $aligned_log] [dict get $calibration logs]]
+    dict set printed transients [llength $logs]
+    dict set printed core_minutes [core_minutes [concat $logs [list $static_log]]]
     report $printed
     return ""
 }

@@ -2,7 +2,7 @@
 
 eldtrim sizes, simulates and calibrates switched-capacitor RF power DACs on IHP SG13G2. It is proved on one block, the harmonic-rejecting SCPA sub-array of the I/Q RF power DAC in "A 65nm CMOS I/Q RF Power DAC with 24 - 42dB 3rd Harmonic Cancellation and up to 18dB Mixed-Signal Filtering" (Circuit Implementation), redrawn at 1.2 V. Two SCPA arrays take the same 8-bit amplitude code with LO phases 60 degrees apart and share their top plates, so the third harmonic cancels at the output while the fundamental loses 1.25 dB.
 
-This release holds the sizing of the block, the netlists of the whole sub-array with its LO path, the rf and carry benches of the whole block at schematic level, and the central cells of the array in layout. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each drawn cell is extracted with wire resistance and capacitance and simulated by its bench on the extracted netlist. The LO path, the output power, HD3, summing loss, supply current and carry linearity are simulated on the whole block at schematic level. The phase calibration, the linearity bench and the layout of the sub-array are not built yet, and `signoff/pending` lists each missing part.
+This release holds the sizing of the block, the netlists of the whole sub-array with its LO path, the rf bench with its phase calibration and the carry bench on the whole block at schematic level, and the central cells of the array in layout. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each drawn cell is extracted with wire resistance and capacitance and simulated by its bench on the extracted netlist. The LO path, the output power, HD3 after the phase calibration, summing loss, supply current and carry linearity are simulated on the whole block at schematic level. The linearity bench and the layout of the sub-array are not built yet, and `signoff/pending` lists each missing part.
 
 ## Set-up
 
@@ -77,31 +77,44 @@ The LO path runs on vdd_lo, so that its current can be read on the extracted blo
 
 The output network is not part of the block, and the kit has no inductor model, so every bench uses one stated model of it, `benches/eldtrim/network.spice` (subcircuit scpa_network). On each side a series inductor of `l_series` resonates that side's array capacitance at a loaded Q of 1, and an ideal frequency-independent transformer of turns sqrt(100 ohm / (2 R_opt)) shows the 100 ohm differential load to the array as 2 x R_opt. The transformer is two voltage-controlled voltage sources on a grounded centre tap and a voltage-controlled current source on the primary that draws turns times the load current, because a current-controlled source on a zero-volt sense source left KLU without an operating point of the block. The network holds no other reactive element. `eldtrim size` reads the network's Q and load from this file, and the behavioural model takes them through the sizing. `eldtrim/network.tcl` refuses a file that holds a capacitor, a third inductor, a coupling or an inductor other than `l_series`.
 
-## RF bench
+## RF bench and calibration
 
-`tclsh eldtrim/eldtrim.tcl rf` is the bench `rf` of `signoff/scpa.toml`, on the scpa cell at each corner. It runs two transients of the block at full code into the stated network, phase B at phase code 85 (59.77 degrees, the nominal code until the calibration is built) and phase B aligned with phase A (code 0), and the operating points of the LO path. Both LO inputs are sines of 400 mVppd at 1.05 V common mode with a phase argument from t = 0. The transients take the settings of `eldtrim/transient.tcl` and are errors unless they pass the settling check. The sizing table's LO wiring estimate (100 fF a line) sits on each of the four LO lines, because the schematic holds none.
+`tclsh eldtrim/eldtrim.tcl calibrate` is the bench `rf` of `signoff/scpa.toml`, on the scpa cell at each corner. Every run is a transient of the block at full code into the stated network, with both LO inputs sines of 400 mVppd at 1.05 V common mode and a phase argument from t = 0, in the settings of `eldtrim/transient.tcl`, and is an error unless it passes the settling check and shows a live block. The sizing table's LO wiring estimate (100 fF a line) sits on each of the four LO lines of a schematic, which holds none.
+
+The bench calibrates phase B's code from the third-harmonic phasor instead of sweeping all 512 codes:
+
+1. Phase B runs at the nominal code 85 (59.77 degrees) and aligned with phase A (code 0), side by side, with the LO path's operating points. The nominal run gives the uncalibrated HD3 and the LO path figures, and the aligned run the uncancelled fundamental.
+2. H1 and H3 at the load are fitted as A + B e^(-jk phi(c)), where phi(c) = c x 360/512 degrees is phase B's lag and k the harmonic, so that phase B's part turns by k phi. Two runs give A and B exactly, more runs by least squares (`eldtrim/calibrate.tcl`).
+3. The fit predicts |H3| / |H1| at codes 1 to 170, phase B after phase A and less than 120 degrees away, and the least of them is taken, a tie going to the lower code. The fit repeats every 120 degrees and the real null has a mirror near -60 degrees, so codes past 170 are never searched.
+4. That code is run and the fit redone with every run. If the refit moves the least, the new code is run as well, once. The last code run is the chosen one.
+
+The chosen run gives Pout, HD3, the supply current and the efficiency, and the summing loss is its fundamental against the aligned run's. The bench prints the calibration table (each run's code, |H3| / |H1| from the last fit and simulated) into its log, which sign-off keeps, and prints `phase_code`, which the stretch row `phase_code` records for the datasheet.
 
 | figure | definition |
 |---|---|
-| pout_dbm | \|H1\|^2 / (2 x 100 ohm) of the differential load voltage in the last cycle |
+| pout_dbm | \|H1\|^2 / (2 x 100 ohm) of the differential load voltage in the last cycle of the chosen run |
 | hd1_v, hd3_dbc | peak fundamental at the load, and \|H3\| / \|H1\| |
-| loss_db | 20 log10 of the aligned run's \|H1\| over the nominal run's |
+| loss_db | 20 log10 of the aligned run's \|H1\| over the chosen run's |
 | idd_ma | vdd, vdd_pa, vdd_lo and the bias source, each averaged over the last cycle |
 | eff_pct | Pout over the supply voltage times idd |
+| phase_code, fitted_code, nominal_hd3_dbc | the chosen code, the first fit's code, and HD3 at code 85 before calibration |
 | duty_min_pct to delay_ps | the LO path figures below, from the nominal transient and the operating points |
 | transients, core_minutes | the bench's transient count, and the CPU time of all its runs |
 
 The LO path figures come from node voltages and source currents. The operating points stop the sines and hold the LO at its zero crossing and at the sine's peak, each phase high and then low, and the bench fails unless each static state is driven within 1 mV of its level. Tail headroom is each tail node's least voltage less the VDSAT of a replica bias unit at the same corner. `tclsh eldtrim/eldtrim.tcl lo` still runs the same LO figures with its own 1 ps transient, for design work, but sign-off reads them from the rf bench.
 
-The table gives the schematic at each corner, from the `signoff run signoff/scpa.toml` of 2026-12-20 at 07:27. The LO path targets are goals of `signoff/scpa.toml`, held to the worst corner.
+The table gives the schematic at each corner, from the `signoff run signoff/scpa.toml` of 2026-12-20 at 07:51. The LO path targets are goals of `signoff/scpa.toml`, held to the worst corner.
 
 | figure | limit or target | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Pout (dBm) | at least 5 | 7.31 | 7.17 | 7.34 |
-| HD3 at phase code 85, before calibration (dBc) | at most -40 (-50 stretch) | -59.3 | -48.7 | -58.3 |
-| summing loss (dB) | 1.0 to 1.5 | 1.279 | 1.322 | 1.245 |
-| supply current, vdd + vdd_pa + vdd_lo + bias (mA) | at most 30 | 20.90 | 20.60 | 21.23 |
-| efficiency (%) | at least 15 (stretch) | 21.5 | 21.1 | 21.3 |
+| chosen phase code (first fit's code) | | 85 (85) | 84 (84) | 85 (85) |
+| HD3 at code 85, before calibration (dBc) | | -59.3 | -48.7 | -58.3 |
+| HD3 after calibration (dBc) | at most -40 (-50 stretch) | -59.3 | -59.1 | -58.3 |
+| Pout (dBm) | at least 5 | 7.31 | 7.20 | 7.34 |
+| summing loss (dB) | 1.0 to 1.5 | 1.279 | 1.289 | 1.245 |
+| supply current, vdd + vdd_pa + vdd_lo + bias (mA) | at most 30 | 20.90 | 20.63 | 21.23 |
+| efficiency (%) | at least 15 (stretch) | 21.5 | 21.2 | 21.3 |
+| transients, core-minutes | | 2, 1.45 | 3, 2.07 | 2, 1.45 |
 | duty cycle of the four converter outputs (%) | 48 to 52 | 50.70 to 50.78 | 49.31 to 49.38 | 51.52 to 51.59 |
 | LO and complement from their rails, static LO (mV) | at most 50 | 0.0001 | 0.0008 | 0.0002 |
 | largest npn13G2 VCE (V) | at most 1.2 | 0.89 | 0.78 | 0.96 |
@@ -110,7 +123,22 @@ The table gives the schematic at each corner, from the `signoff run signoff/scpa
 | vdd_lo current a phase (mA) | at most 1.25 | 1.195 | 1.178 | 1.227 |
 | phase B's LO less its lag (ps) | | -2.5 | -2.2 | -2.9 |
 
-HD3 at the nominal code misses the -50 dBc stretch row at slow_hot, where the null has moved off code 85. The calibration, which picks the code at each corner, is the next part to build. The duty cycle holds at the corners but not under device mismatch: a review read 46.9 to 54.6 % at tt over 8 mismatch seeds, and `signoff/pending` holds the mismatch runs of the LO path. The CML tail's headroom falls one for one with the LO's common mode, so the LO source must hold 1.05 V within about 50 mV.
+At tt and fast_cold the fit of the first two runs already lands on code 85, so the bench runs no third transient there. The duty cycle holds at the corners but not under device mismatch: a review read 46.9 to 54.6 % at tt over 8 mismatch seeds, and `signoff/pending` holds the mismatch runs of the LO path. The CML tail's headroom falls one for one with the LO's common mode, so the LO source must hold 1.05 V within about 50 mV.
+
+The calibration is checked against a brute-force sweep (`tclsh eldtrim/eldtrim.tcl sweep`, or `make phase-sweep`, outside CI). At tt and slow_hot it runs the rf bench's calibration and then the 41 codes from 20 below to 20 above the chosen code, and takes the code of least HD3 among them. Its run of 2026-12-20 (84 transients, 57.0 core-minutes, `doc/phase_sweep.rst`) landed on the fitted code at both corners: code 85 at -59.27 dBc at tt and code 84 at -59.14 dBc at slow_hot. The null is sharp, so one code either side costs 2.5 to 10 dB and the fit must land on the swept code itself. `tests/phase_sweep.test` holds the committed table to that on every CI run.
+
+![HD3 against phase code at tt and slow_hot, fitted codes marked](doc/phase_sweep.svg)
+
+## Design faults
+
+Each fault entry of `signoff/scpa.toml` plants a patch from `tests/faults/` in a copy of the project, and sign-off runs the named row alone there. The figures are from the sign-off run of 2026-12-20 at 07:51.
+
+| fault | planted | must fail | HD3 at tt, slow_hot, fast_cold (dBc) |
+|---|---|---|---|
+| msb_cap_scale | phase A's thermometer unit capacitors scaled by exactly 1.2 in the schematic (the unit's side solved for 1.2 times its area and fringe capacitance) | hd3 | -38.8, -38.9, -39.1 after calibration (codes 86, 85, 86) |
+| phase_50_no_recal | the nominal phase code set to 71 (49.9 degrees), the rf bench held there without calibrating | hd3 | -29.8, -30.2, -29.2 |
+
+Both are caught. With one phase's thermometer weight at 1.2 the phases can no longer cancel by phase alone, so HD3 sits near -39 dBc whatever the code. The design review had expected -41.2 dBc at tt from a bare prototype array, a miss; on the block it fails the row. The layout half of msb_cap_scale and the same patch against the dnl row follow with the array layout and the linearity bench.
 
 ## Carry bench
 
@@ -196,12 +224,12 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 
 | folder | contents |
 |---|---|
-| eldtrim/ | Tcl packages and the command line: kit figures, sizing, the behavioural model, check-sizes, the ratio study, the LO path, rf and carry benches, the code sweep, the DFT and settling check, the transient settings and their study, the network reader, the netlist load check, the sizing table reader and the hand calculation |
+| eldtrim/ | Tcl packages and the command line: kit figures, sizing, the behavioural model, check-sizes, the ratio study, the LO path, rf and carry benches, the phase calibration, the code and phase sweeps, the DFT and settling check, the transient settings and their study, the network reader, the netlist load check, the sizing table reader and the hand calculation |
 | spice/ | hand-written netlists of the cells, the arrays, the LO path and the whole sub-array, and the sizing table that `eldtrim size` writes |
 | layout/ | Magic Tcl generators and the layout summary |
 | benches/ | ngspice decks; `benches/eldtrim/` holds the decks that eldtrim runs with the stated output network (`network.spice`), and `benches/review/` the short decks that back the design review |
 | signoff/ | `scpa.toml`, the locked `scpa.limits.toml`, `pending`, and `standin.toml` for the stand-in's extraction |
-| tests/ | tcltest suites, run by `tests/all.tcl`; `tests/known_misses` lists the cases that fail and may |
-| doc/ | `design_review.rst`, `ratio_study.md`, which `eldtrim study-ratio` writes, `transient_cost.rst`, which `eldtrim transient-study` writes, and the code sweep's table and plot, which `eldtrim sweep-code` writes |
+| tests/ | tcltest suites, run by `tests/all.tcl`; `tests/known_misses` lists the cases that fail and may, and `tests/faults/` holds the patches that the fault entries plant |
+| doc/ | `design_review.rst`, `ratio_study.md`, which `eldtrim study-ratio` writes, `transient_cost.rst`, which `eldtrim transient-study` writes, and the tables and plots of the code and phase sweeps, which `eldtrim sweep-code` and `eldtrim sweep` write |
 
 The tests end with the line `N passed, N failed`. A failing case that is listed in `tests/known_misses` is printed and does not fail the run, and a listed case that passes fails the run until it is taken off the list.
