@@ -11,10 +11,10 @@ namespace eval ::eldtrim::kit {
     variable device_figures {nmos_ron_ohm_um pmos_ron_ohm_um nmos_gate_ff_um pmos_gate_ff_um
         nmos_drain_ff_um pmos_drain_ff_um nmos_edge_ohm_um pmos_edge_ohm_um npn_vbe_v rppd_ohm_um rppd_ends_ohm}
 
-    # Shell around each run, which prints the run's CPU time after it ends
+    # Shell around each run, which prints the run's CPU time on lines of its own after it ends
     # ngspice's rusage gives only elapsed times, which overstate a run's cost
     # when more runs than cores go at once.
-    variable wrapper {ngspice -b "$1" 2>&1; status=$?; times; exit $status}
+    variable wrapper {ngspice -b "$1" 2>&1; status=$?; echo; times; exit $status}
 
     # Finger widths in um at which the switch on-resistance is taken
     variable finger_widths {0.15 0.3 0.6 1.2 2.4 4.8 8.0}
@@ -169,11 +169,12 @@ proc ::eldtrim::kit::finish {pipe folder {log {}}} {
     set status [catch {close $pipe} message]
 
     # Turn the shell's times into one line of the run's CPU seconds
-    set pattern {(?:^|\n)\d+m[\d.]+s \d+m[\d.]+s\n(\d+)m([\d.]+)s (\d+)m([\d.]+)s\n?$}
+    set pattern {\n\d+m[\d.]+s \d+m[\d.]+s\n(\d+)m([\d.]+)s (\d+)m([\d.]+)s\n?$}
     if {[regexp -indices $pattern $log whole]} {
         regexp $pattern $log -> user_minutes user_seconds system_minutes system_seconds
         set seconds [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
-        set log "[string range $log 0 [lindex $whole 0]][format "CPU time of the run (seconds) = %.3f\n" $seconds]"
+        set kept [string trimright [string range $log 0 [expr {[lindex $whole 0] - 1}]] \n]
+        set log "$kept\n[format "CPU time of the run (seconds) = %.3f\n" $seconds]"
     } elseif {!$status} {
         set status 1
         set message "the run's CPU time was not printed"

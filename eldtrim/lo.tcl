@@ -300,18 +300,19 @@ proc ::eldtrim::lo::figures {wave log vdd period cycles phase} {
     return $figures
 }
 
-# Parse the command line of the LO bench
-proc ::eldtrim::lo::options {arguments} {
+# Parse the command line of a bench that signoff runs
+# The header, netlist, run folder and any other given keys come from
+# signoff's environment unless given as options.
+proc ::eldtrim::lo::bench_options {defaults arguments example readable {from_env {}}} {
     global env
-    variable defaults
     set options $defaults
-    foreach {key variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
+    foreach {key variable} [concat {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} $from_env] {
         if {[info exists env($variable)]} {
             dict set options $key $env($variable)
         }
     }
     if {[llength $arguments] % 2} {
-        error "options come in pairs, such as --cycles 5; '[lindex $arguments end]' has no value"
+        error "options come in pairs, such as $example; '[lindex $arguments end]' has no value"
     }
     foreach {flag value} $arguments {
         if {![regexp {^--([a-z]+)$} $flag -> key] || ![dict exists $defaults $key]} {
@@ -324,11 +325,18 @@ proc ::eldtrim::lo::options {arguments} {
             error "no --$key and no SIGNOFF_[string toupper $key] in the environment"
         }
     }
-    foreach key {header netlist table} {
+    foreach key $readable {
         if {![file readable [dict get $options $key]]} {
             error "--$key [dict get $options $key] cannot be read"
         }
     }
+    return $options
+}
+
+# Parse the command line of the LO bench
+proc ::eldtrim::lo::options {arguments} {
+    variable defaults
+    set options [bench_options $defaults $arguments "--cycles 5" {header netlist table}]
     foreach key {cycles phase code} {
         if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
             error "--$key must be a whole number, not '[dict get $options $key]'"

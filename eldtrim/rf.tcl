@@ -42,36 +42,11 @@ namespace eval ::eldtrim::rf {
 }
 
 # Parse the command line of the rf and carry benches
-# The header, netlist and run folder come from signoff's environment unless
-# given. A run shorter than the chosen settings' cycle count is refused.
+# A run shorter than the chosen settings' cycle count is refused.
 proc ::eldtrim::rf::options {arguments} {
-    global env
     variable defaults
-    set options $defaults
-    foreach {key variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR corner SIGNOFF_CORNER} {
-        if {[info exists env($variable)]} {
-            dict set options $key $env($variable)
-        }
-    }
-    if {[llength $arguments] % 2} {
-        error "options come in pairs, such as --phase 85; '[lindex $arguments end]' has no value"
-    }
-    foreach {flag value} $arguments {
-        if {![regexp {^--([a-z]+)$} $flag -> key] || ![dict exists $defaults $key]} {
-            error "unknown option '$flag'"
-        }
-        dict set options $key $value
-    }
-    foreach key {header netlist dir} {
-        if {[dict get $options $key] eq ""} {
-            error "no --$key and no SIGNOFF_[string toupper $key] in the environment"
-        }
-    }
-    foreach key {header netlist table network} {
-        if {![file readable [dict get $options $key]]} {
-            error "--$key [dict get $options $key] cannot be read"
-        }
-    }
+    set options [::eldtrim::lo::bench_options $defaults $arguments "--phase 85" {header netlist table network} \
+        {corner SIGNOFF_CORNER}]
     foreach {key top} {phase 511 code 255} {
         set value [dict get $options $key]
         if {![string is integer -strict $value] || $value < 0 || $value > $top} {

@@ -102,4 +102,16 @@ test lo_run-3.2 {a broken run among good ones fails, naming its folder} {
     string match "*pool/bad*" [failure {eldtrim::kit::run_all $jobs 2}]
 } 1
 
+test lo_run-3.3 {every run's log ends with its CPU time from the shell} {
+    set log [eldtrim::kit::run [file join $work cpu] count.sp [list count.sp [counting_deck 7 2]]]
+    list [regexp -line {^CPU time of the run \(seconds\) = [0-9.]+$} $log] [regexp {\d+m[\d.]+s} $log]
+} {1 0}
+
+test lo_run-3.4 {the CPU time is read after output that lacks a final newline, and output without it fails} {
+    file mkdir [file join $work shell]
+    set read [eldtrim::kit::finish [open |[list sh -c {printf 'x = 1'; echo; times}] r] [file join $work shell]]
+    set missing [failure {eldtrim::kit::finish [open |[list sh -c {printf 'x = 1\n'; echo}] r] [file join $work shell]}]
+    list [regexp {^x = 1\nCPU time of the run \(seconds\) = [0-9.]+\n$} $read] [string match "*CPU time was not printed" $missing]
+} {1 1}
+
 cleanupTests
