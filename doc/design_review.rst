@@ -35,7 +35,7 @@ These findings come from "Design review of the plan", which worked cases in ordi
    * - The planted 1.2 capacitor scale reads -41.2 dBc at tt in the prototype, inside the hd3 row, so that fault would not fail.
      - the faults check fails
      - The entry stays with its miss listed. A second entry holds the same patch against the dnl row. The design is not changed.
-     - The fault entry msb_cap_scale in ``signoff/scpa.toml`` plants the schematic half of the patch (``tests/faults/msb_cap_scale.patch``) on every CI run. On the project's block the calibrated rf bench reads -38.8, -38.9 and -39.1 dBc at tt, slow_hot and fast_cold (signoff run of 2026-12-20 07:51), so the hd3 row catches it, unlike the review's prototype. The layout half and the dnl entry are not built yet (``release1:fault:msb_cap_scale``, ``release1:fault:msb_cap_scale_dnl``).
+     - The fault entry msb_cap_scale in ``signoff/scpa.toml`` plants the schematic half of the patch (``tests/faults/msb_cap_scale.patch``) on every CI run. On the project's block the calibrated rf bench reads -38.8, -38.9 and -39.1 dBc at tt, slow_hot and fast_cold (signoff run of 2026-12-20 08:25), so the hd3 row catches it, unlike the review's prototype. The layout half and the dnl entry are not built yet (``release1:fault:msb_cap_scale``, ``release1:fault:msb_cap_scale_dnl``).
    * - LO sources delayed by a period plus their phase start late, so a 3-cycle run is unsettled (-31.7 dBc at 60 degrees).
      - blocks hd3
      - Sources are sines with a phase argument from t = 0, and every transient compares its last two cycles.
@@ -332,3 +332,39 @@ A fresh reviewer got the specification, the plan and these changes, and tried to
 The reviewer also found consistent: the code-0 reference, which moves INL by at most 0.0005 LSB, the cycle-to-cycle change at code 0 being the same slowly decaying mode as at the other codes, INL and DNL at slow_hot after 10 cycles within 0.002 LSB of 5 cycles and HD3 within 0.02 dB, the stated network against a plain 2 x R_opt load and a current-controlled transformer within 1.5 ppm at the load, the LO figures of the rf bench's KLU run against the lo bench's default solver within 0.001 % and 0.012 ps, and the printed Pout, efficiency, loss, INL and DNL by hand. It noted that the change in H1 from cycle 4 to 5 is 0.052 to 0.060 % at the three corners, within a factor of 2 of the 0.1 % bound, so an extracted netlist with a slower bias or LO node could trip it. It did not check an extracted netlist, mismatch, or the calibration, which is not built yet.
 
 On the block the near-steady start of the stand-in study does not carry over. From the state that a 5-cycle run held at the start of its last cycle, 3 cycles left H1 10.1 % unsettled at tt (rf_block-1.4 in ``tests/known_misses``), because the operating point at t = 0 holds the LO path at the sine's zero crossing, where the converters sit balanced, and not where the running block's bottom plates sit. The benches start from rest.
+
+Phase calibration
+-----------------
+
+The rf bench calibrates phase B's code as the plan describes (``eldtrim/calibrate.tcl``, ``eldtrim calibrate``). A fresh reviewer got the specification, the plan, the built calibration and the runs of the clean-clone CI and of the phase sweep, and tried to break it with replays of ``calibrate`` on the block's own phasors and about 20 schematic runs of its own, which were not kept in the project. On the design as built the calibration landed on the best code at all three corners, and the reviewer could not make it fail the hd3, hd3_stretch or cancel_loss rows. Its five cases, and what was done about each, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The last code run is reported even where a code already run was better. Under msb_cap_scale at tt code 85 read -39.12 dBc and code 86 was chosen at -38.84. From a nominal code of 40 at fast_cold the refit moved to 86 (-57.28 dBc) past 85 (-58.29).
+     - up to 1 dB of margin
+     - None to the rule: the plan reports the last run, so that HD3, Pout, current and loss come from one run at the chosen code. The cause is the refit of case 2, which is fixed.
+     - calibrate-3.5 to 3.10, and the sign-off run named in the README
+   * - The refit weighed every run alike, so the aligned run and a far nominal run (H3 about 0.14 V) outweighed the run near the null (about 1 mV), and neighbouring codes were decided on 0.1 to 0.5 dB of prediction (slow_hot from codes 0, 150 and 85 predicted -43.4, -43.6 and -42.6 dBc at 83, 84 and 85 against -56.7, -59.1 and -48.7 simulated).
+     - degrades margin
+     - The third harmonic is fitted with each run weighted by 1 / \|H3\|^2, no H3 counting as less than a thousandth of the largest. Two runs still fit exactly.
+     - calibrate-3.2 on a two-phase model, and calibrate-3.5 to 3.10, which replay the calibration on the phase sweep's own runs from 20 codes either side of the null at tt and slow_hot and land on the swept code
+   * - A nominal code far from the null cannot be fitted from two runs. From code 165 the fit picked code 1 and the bench would have reported -18.7 dBc with no summing loss, because the conditioning guard let a fit through whose codes turned H3 by only 12 degrees. Runs far from the null also settle more slowly (code 40 at tt changed H1 by 0.108 % between its last two cycles, and the run is an error).
+     - latent, would block hd3 and cancel_loss
+     - The bench refuses a nominal code that turns phase B's third harmonic by less than 60 degrees from the aligned run's (codes 29 to 142 of the nominal branch pass). The plan's single move stays. An unsettled far run is an error, as it must be.
+     - calibrate-3.4
+   * - The tests used only an exact two-phase model, so the fit's own error on the block was never exercised, and at tt and fast_cold the sign-off run made no verification run because the first fit landed on code 85.
+     - coverage
+     - Replay tests on the block's stored phasors (``tests/cases/calibrate_phasors.txt``, written from the phase sweep's runs by ``tests/cases/make_calibrate_phasors.tcl``). fast_cold has no sweep, so it is held only by sign-off, where 84, 85 and 86 read -48.6, -58.3 and -57.3 dBc in the reviewer's runs.
+     - calibrate-3.5 to 3.10
+   * - The sign-off logs that the review read came from a run before the last commit (its command was still ``eldtrim rf``).
+     - evidence
+     - The README and this review name the sign-off run on the committed tree.
+     - the README's RF bench section
+
+The reviewer also found consistent: the fitted phasor model within 0.15 dB of the 41 swept codes at tt and within 0.23 dB at slow_hot except codes 83 and 84 (1.0 and 1.75 dB at the -57 to -59 dBc level, argmin unchanged), a landing on the swept code from every swept nominal code, H3 settling to -82 to -87 dBc between cycles 4 and 5 near the null, one null in codes 1 to 170, the loss taken against the aligned run (1.28, 1.29 and 1.25 dB against the ideal 1.249), and that msb_cap_scale cannot be calibrated away (about -39.3 dBc at best). It noted that no single code meets the -50 dBc stretch row at all three corners (code 85 reads -48.67 dBc at slow_hot and code 84 -48.6 dBc at fast_cold), so the code must be trimmed for each part, and that phase_50_no_recal is caught only because it switches the calibration off, which recovers codes 85, 84 and 86 from code 71.

@@ -1,6 +1,7 @@
 # Phase calibration of the SCPA sub-array
 
 package require eldtrim::handcalc
+package require eldtrim::dft
 
 namespace eval ::eldtrim::calibrate {
     namespace export argmin fit predict table read_table
@@ -72,16 +73,29 @@ proc ::eldtrim::calibrate::rotation {k code} {
 
 # Fit H(c) = A + B e^(-j k phi(c)) to runs of {code {re im}} by least squares
 # Two runs give A and B exactly. The runs must hold two codes that turn
-# harmonic k apart, or the two phases cannot be told apart.
-proc ::eldtrim::calibrate::fit {runs k} {
+# harmonic k apart, or the two phases cannot be told apart. Weights, one a
+# run, are 1 unless given.
+proc ::eldtrim::calibrate::fit {runs k {weights {}}} {
     set count [llength $runs]
     if {$count < 2} {
         error "the fit needs at least two runs, not $count"
     }
+    if {$weights eq ""} {
+        set weights [lrepeat $count 1.0]
+    }
+    if {[llength $weights] != $count} {
+        error "the fit has [llength $weights] weights for $count runs"
+    }
+    set total 0.0
     set sum_z {0.0 0.0}
     set sum_h {0.0 0.0}
     set sum_zh {0.0 0.0}
-    foreach run $runs {
+    foreach run $runs weight $weights {
+        ::eldtrim::handcalc::number $weight "a run's weight"
+        if {$weight <= 0} {
+            error "a run's weight must be above zero, not $weight"
+        }
+        set total [expr {$total + $weight}]
         if {[llength $run] != 2 || [llength [lindex $run 1]] != 2} {
             error "a run is not {code {re im}}: '$run'"
         }
@@ -95,32 +109,41 @@ proc ::eldtrim::calibrate::fit {runs k} {
         lassign [rotation $k $code] z_re z_im
         lassign $phasor h_re h_im
         lassign $sum_z s_re s_im
-        set sum_z [list [expr {$s_re + $z_re}] [expr {$s_im + $z_im}]]
+        set sum_z [list [expr {$s_re + $weight * $z_re}] [expr {$s_im + $weight * $z_im}]]
         lassign $sum_h s_re s_im
-        set sum_h [list [expr {$s_re + $h_re}] [expr {$s_im + $h_im}]]
+        set sum_h [list [expr {$s_re + $weight * $h_re}] [expr {$s_im + $weight * $h_im}]]
 
-        # conj(z) h
+        # w conj(z) h
         lassign $sum_zh s_re s_im
-        set sum_zh [list [expr {$s_re + $z_re * $h_re + $z_im * $h_im}] [expr {$s_im + $z_re * $h_im - $z_im * $h_re}]]
+        set sum_zh [list [expr {$s_re + $weight * ($z_re * $h_re + $z_im * $h_im)}] \
+            [expr {$s_im + $weight * ($z_re * $h_im - $z_im * $h_re)}]]
     }
 
-    # Normal equations [n, sum z; conj(sum z), n] [A; B] = [sum h; sum conj(z) h]
+    # Normal equations [W, sum w z; conj(sum w z), W] [A; B] = [sum w h; sum w conj(z) h]
     lassign $sum_z z_re z_im
-    set determinant [expr {$count * $count - ($z_re * $z_re + $z_im * $z_im)}]
-    if {$determinant < 1e-9 * $count * $count} {
+    set determinant [expr {$total * $total - ($z_re * $z_re + $z_im * $z_im)}]
+    if {$determinant < 1e-9 * $total * $total} {
         error "the runs' codes do not turn harmonic $k apart, so the phases cannot be fitted"
     }
     lassign $sum_h h_re h_im
     lassign $sum_zh q_re q_im
 
-    # A = (n sum h - sum z sum conj(z) h) / det
-    set a_re [expr {($count * $h_re - ($z_re * $q_re - $z_im * $q_im)) / $determinant}]
-    set a_im [expr {($count * $h_im - ($z_re * $q_im + $z_im * $q_re)) / $determinant}]
+    # A = (W sum w h - sum w z sum w conj(z) h) / det
+    set a_re [expr {($total * $h_re - ($z_re * $q_re - $z_im * $q_im)) / $determinant}]
+    set a_im [expr {($total * $h_im - ($z_re * $q_im + $z_im * $q_re)) / $determinant}]
 
-    # B = (n sum conj(z) h - conj(sum z) sum h) / det
-    set b_re [expr {($count * $q_re - ($z_re * $h_re + $z_im * $h_im)) / $determinant}]
-    set b_im [expr {($count * $q_im - ($z_re * $h_im - $z_im * $h_re)) / $determinant}]
+    # B = (W sum w conj(z) h - conj(sum w z) sum w h) / det
+    set b_re [expr {($total * $q_re - ($z_re * $h_re + $z_im * $h_im)) / $determinant}]
+    set b_im [expr {($total * $q_im - ($z_re * $h_im - $z_im * $h_re)) / $determinant}]
     return [list [list $a_re $a_im] [list $b_re $b_im]]
+}
+
+# Whether a nominal code turns phase B's third harmonic far enough from the aligned run's
+# Two runs fit the phasors well only where phase B's part has turned by 60
+# to 300 degrees between them, so |1 - e^(-j 3 phi)| is at least 1.
+proc ::eldtrim::calibrate::separated {code} {
+    lassign [rotation 3 $code] re im
+    return [expr {hypot(1.0 - $re, $im) >= 1.0}]
 }
 
 # Phasor of harmonic k at a code from its fit
@@ -133,11 +156,22 @@ proc ::eldtrim::calibrate::at {fit k code} {
 }
 
 # Predicted |H3| / |H1| over the nominal branch from runs of {code h1 h3}
+# The third harmonic is fitted with each run weighted by 1 / |H3|^2, so that
+# a run near the null, whose H3 is a hundredth of the aligned run's, sets the
+# prediction there instead of being outweighed by the runs far from it. No
+# H3 counts as less than a thousandth of the largest, which keeps an exact
+# null from swamping the fit.
 proc ::eldtrim::calibrate::predict {runs} {
     variable branch
     variable steps
     set fit1 [fit [lmap run $runs {list [lindex $run 0] [lindex $run 1]}] 1]
-    set fit3 [fit [lmap run $runs {list [lindex $run 0] [lindex $run 2]}] 3]
+    set sizes [lmap run $runs {::eldtrim::dft::magnitude [lindex $run 2]}]
+    set largest [tcl::mathfunc::max {*}$sizes]
+    if {$largest <= 0} {
+        error "no run has a third harmonic to fit"
+    }
+    set weights [lmap size $sizes {expr {1.0 / max($size, 1e-3 * $largest) ** 2}}]
+    set fit3 [fit [lmap run $runs {list [lindex $run 0] [lindex $run 2]}] 3 $weights]
     lassign $branch first count
     set table {}
     for {set step 0} {$step < $count} {incr step} {

@@ -310,8 +310,8 @@ proc ::eldtrim::rf::rf_main {arguments} {
     set settings [::eldtrim::transient::settings [dict create cycles [dict get $options cycles]]]
     set cycles [dict get $settings cycles]
     set phase [dict get $options phase]
-    if {$phase == 0} {
-        error "the nominal phase code must not be the aligned code 0"
+    if {![::eldtrim::calibrate::separated $phase]} {
+        error "the nominal phase code $phase turns phase B's third harmonic less than 60 degrees from the aligned run's, too little to fit"
     }
     set dir [dict get $options dir]
     set files [files $options $table]

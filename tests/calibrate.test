@@ -171,12 +171,53 @@ test calibrate-3.2 {a fit that the third run moves runs the new code, and moves 
     set calibration [eldtrim::rf::calibrate [dict create 85 [model_run 85 0.05] 0 [model_run 0]] {} {} {} 1.0]
     set again [eldtrim::calibrate::argmin [eldtrim::calibrate::predict [eldtrim::rf::phasors [dict get $calibration runs]]]]
     list [dict get $calibration first] [dict get $calibration code] [dict get $calibration moved] $asked $again
-} {76 78 78 {76 78} 79}
+} {76 79 79 {76 79} 80}
 
 test calibrate-3.3 {a first fit that lands on a code already run runs nothing more} {
     set asked {}
     set calibration [eldtrim::rf::calibrate [dict create 80 [model_run 80] 0 [model_run 0]] {} {} {} 1.0]
     list [dict get $calibration code] $asked [llength [dict get $calibration logs]]
 } {80 {} 0}
+
+test calibrate-3.4 {a nominal code must turn H3 at least 60 degrees from the aligned run} {
+    lmap code {0 28 29 85 142 143 165 200} {eldtrim::calibrate::separated $code}
+} {0 0 1 1 1 0 0 1}
+
+puts "calibrate: replays on the block's own phasors from the phase sweep"
+
+# Read the phasors of the phase sweep's runs, corner and code to {h1 h3}
+set stored [dict create]
+foreach line [split [eldtrim::handcalc::slurp [file join $cases calibrate_phasors.txt]] \n] {
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    lassign $line corner code h1_re h1_im h3_re h3_im
+    dict set stored $corner $code [dict create h1 [list $h1_re $h1_im] h3 [list $h3_re $h3_im]]
+}
+proc ::eldtrim::rf::more_runs {codes dir files settings turns} {
+    lappend ::asked $codes
+    set runs [dict create]
+    foreach code $codes {
+        if {![dict exists $::stored $::corner $code]} {
+            error "the phase sweep holds no run at code $code at $::corner"
+        }
+        dict set runs $code [dict get $::stored $::corner $code]
+    }
+    return [list $runs {}]
+}
+
+# The sweep's swept codes are 85 at tt and 84 at slow_hot; a nominal 20 codes
+# off either way must still calibrate onto them
+set number 5
+foreach {corner nominal swept} {tt 85 85 tt 65 85 tt 105 85 slow_hot 85 84 slow_hot 65 84 slow_hot 104 84} {
+    test calibrate-3.$number "from nominal code $nominal at $corner the calibration lands on the swept code $swept" {
+        set asked {}
+        set runs [dict create $nominal [dict get $stored $corner $nominal] 0 [dict get $stored $corner 0]]
+        set calibration [eldtrim::rf::calibrate $runs {} {} {} 1.0]
+        puts "calibrate: $corner from $nominal: first fit [dict get $calibration first], chosen [dict get $calibration code], runs $asked"
+        dict get $calibration code
+    } $swept
+    incr number
+}
 
 cleanupTests

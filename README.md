@@ -84,9 +84,9 @@ The output network is not part of the block, and the kit has no inductor model, 
 The bench calibrates phase B's code from the third-harmonic phasor instead of sweeping all 512 codes:
 
 1. Phase B runs at the nominal code 85 (59.77 degrees) and aligned with phase A (code 0), side by side, with the LO path's operating points. The nominal run gives the uncalibrated HD3 and the LO path figures, and the aligned run the uncancelled fundamental.
-2. H1 and H3 at the load are fitted as A + B e^(-jk phi(c)), where phi(c) = c x 360/512 degrees is phase B's lag and k the harmonic, so that phase B's part turns by k phi. Two runs give A and B exactly, more runs by least squares (`eldtrim/calibrate.tcl`).
+2. H1 and H3 at the load are fitted as A + B e^(-jk phi(c)), where phi(c) = c x 360/512 degrees is phase B's lag and k the harmonic, so that phase B's part turns by k phi. Two runs give A and B exactly, more runs by least squares (`eldtrim/calibrate.tcl`). The bench refuses a nominal code that turns H3 by less than 60 degrees from the aligned run, too little for two runs to fit (of codes 1 to 170, codes 29 to 142 pass).
 3. The fit predicts |H3| / |H1| at codes 1 to 170, phase B after phase A and less than 120 degrees away, and the least of them is taken, a tie going to the lower code. The fit repeats every 120 degrees and the real null has a mirror near -60 degrees, so codes past 170 are never searched.
-4. That code is run and the fit redone with every run. If the refit moves the least, the new code is run as well, once. The last code run is the chosen one.
+4. That code is run and the fit redone with every run, the third harmonic of each weighted by 1 / |H3|^2 so that the run nearest the null sets the prediction there. If the refit moves the least, the new code is run as well, once. The last code run is the chosen one.
 
 The chosen run gives Pout, HD3, the supply current and the efficiency, and the summing loss is its fundamental against the aligned run's. The bench prints the calibration table (each run's code, |H3| / |H1| from the last fit and simulated) into its log, which sign-off keeps, and prints `phase_code`, which the stretch row `phase_code` records for the datasheet.
 
@@ -103,7 +103,7 @@ The chosen run gives Pout, HD3, the supply current and the efficiency, and the s
 
 The LO path figures come from node voltages and source currents. The operating points stop the sines and hold the LO at its zero crossing and at the sine's peak, each phase high and then low, and the bench fails unless each static state is driven within 1 mV of its level. Tail headroom is each tail node's least voltage less the VDSAT of a replica bias unit at the same corner. `tclsh eldtrim/eldtrim.tcl lo` still runs the same LO figures with its own 1 ps transient, for design work, but sign-off reads them from the rf bench.
 
-The table gives the schematic at each corner, from the `signoff run signoff/scpa.toml` of 2026-12-20 at 07:51. The LO path targets are goals of `signoff/scpa.toml`, held to the worst corner.
+The table gives the schematic at each corner, from the `signoff run signoff/scpa.toml` of 2026-12-20 at 08:25, on the committed calibration. The LO path targets are goals of `signoff/scpa.toml`, held to the worst corner.
 
 | figure | limit or target | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The table gives the schematic at each corner, from the `signoff run signoff/scpa
 | summing loss (dB) | 1.0 to 1.5 | 1.279 | 1.289 | 1.245 |
 | supply current, vdd + vdd_pa + vdd_lo + bias (mA) | at most 30 | 20.90 | 20.63 | 21.23 |
 | efficiency (%) | at least 15 (stretch) | 21.5 | 21.2 | 21.3 |
-| transients, core-minutes | | 2, 1.45 | 3, 2.07 | 2, 1.45 |
+| transients, core-minutes | | 2, 1.52 | 3, 2.18 | 2, 1.56 |
 | duty cycle of the four converter outputs (%) | 48 to 52 | 50.70 to 50.78 | 49.31 to 49.38 | 51.52 to 51.59 |
 | LO and complement from their rails, static LO (mV) | at most 50 | 0.0001 | 0.0008 | 0.0002 |
 | largest npn13G2 VCE (V) | at most 1.2 | 0.89 | 0.78 | 0.96 |
@@ -131,7 +131,7 @@ The calibration is checked against a brute-force sweep (`tclsh eldtrim/eldtrim.t
 
 ## Design faults
 
-Each fault entry of `signoff/scpa.toml` plants a patch from `tests/faults/` in a copy of the project, and sign-off runs the named row alone there. The figures are from the sign-off run of 2026-12-20 at 07:51.
+Each fault entry of `signoff/scpa.toml` plants a patch from `tests/faults/` in a copy of the project, and sign-off runs the named row alone there. The figures are from the sign-off run of 2026-12-20 at 08:25.
 
 | fault | planted | must fail | HD3 at tt, slow_hot, fast_cold (dBc) |
 |---|---|---|---|
@@ -150,7 +150,7 @@ INL(c) = (A(c) - A(0)) / LSB - c
 DNL = INL(128) - INL(127)
 ```
 
-Code 0 (every cell off) is simulated, not taken as zero. The bench prints `inl_lsb`, the larger of INL(127) and INL(128) in size, and `dnl_lsb`, the size of DNL, so that a large negative error cannot pass the rows' upper bounds, and the signed figures beside them. Code 0's fundamental is about 10 nV, so its settling check is taken against one LSB of full code instead of its own fundamental, which holds its H1 to 0.001 LSB between the last two cycles.
+Code 0 (every cell off) is simulated, not taken as zero. The bench prints `inl_lsb`, the larger of INL(127) and INL(128) in size, and `dnl_lsb`, the size of DNL, so that a large negative error cannot pass the rows' upper bounds, and the signed figures beside them. Code 0's fundamental is 4 to 16 nV, so its settling check is taken against one LSB of full code instead of its own fundamental, which holds its H1 to 0.001 LSB between the last two cycles.
 
 The bench also builds the behavioural model at its corner (the kit's device figures simulated there, rails at zero as in the schematic) and prints the model's INL at 127 and 128 and its largest gap to the block's, which the stretch row `carry_model_gap` records. From the same sign-off run:
 
