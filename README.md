@@ -125,7 +125,7 @@ The table gives the schematic at each corner, from the `signoff run signoff/scpa
 
 At tt and fast_cold the fit of the first two runs already lands on code 85, so the bench runs no third transient there. The duty cycle holds at the corners but not under device mismatch: a review read 46.9 to 54.6 % at tt over 8 mismatch seeds, and `signoff/pending` holds the mismatch runs of the LO path. The CML tail's headroom falls one for one with the LO's common mode, so the LO source must hold 1.05 V within about 50 mV.
 
-The calibration is checked against a brute-force sweep (`tclsh eldtrim/eldtrim.tcl sweep`, or `make phase-sweep`, outside CI). At tt and slow_hot it runs the rf bench's calibration and then the 41 codes from 20 below to 20 above the chosen code, and takes the code of least HD3 among them. Its run of 2026-12-20 (84 transients, 57.0 core-minutes, `doc/phase_sweep.rst`) landed on the fitted code at both corners: code 85 at -59.27 dBc at tt and code 84 at -59.14 dBc at slow_hot. The null is sharp, so one code either side costs 2.5 to 10 dB and the fit must land on the swept code itself. `tests/phase_sweep.test` holds the committed table to that on every CI run.
+The calibration is checked against a brute-force sweep (`tclsh eldtrim/eldtrim.tcl sweep`, or `make phase-sweep`, outside CI). At tt and slow_hot it runs the rf bench's calibration and then the 41 codes from 20 below to 20 above the chosen code, and takes the code of least HD3 among them. Its run of 2026-12-20 (84 transients, 57.0 core-minutes, `doc/phase_sweep.rst`) landed on the fitted code at both corners: code 85 at -59.27 dBc at tt and code 84 at -59.14 dBc at slow_hot. The null is sharp, so one code either side costs 2.5 to 10 dB and the fit must land on the swept code itself. The sweep ran before the refit was weighted toward the run nearest the null. Replays of the weighted calibration on the sweep's own runs (`tests/calibrate.test`) choose the same codes from the nominal code and from 20 codes either side. `tests/phase_sweep.test` holds the committed table to that on every CI run.
 
 ![HD3 against phase code at tt and slow_hot, fitted codes marked](doc/phase_sweep.svg)
 
