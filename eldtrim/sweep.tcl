@@ -164,15 +164,16 @@ proc ::eldtrim::sweep::cells {row} {
 
 # Write the sweep's table as reStructuredText
 # Context holds the run's conditions: folder, netlist, corner, phase,
-# cycles, load, transients, core_minutes and the plot's path.
+# cycles, load, transients and the plot's path. The run's CPU time stays in
+# the log, so that a rerun on another machine leaves the table unchanged.
 proc ::eldtrim::sweep::write_table {path rows context} {
     variable generated
     set rows [check_rows $rows]
     dict with context {}
     set lines [list ".. $generated" "" "Code sweep" "==========" ""]
-    lappend lines [format "The whole block (\`\`%s\`\`) runs at the %s corner (%s models, %s C, %s V) at phase code %d into the stated network and its %g ohm load, %d cycles from rest at each amplitude code, one thread a run. Pout and HD1 (peak) are read from the differential load voltage in the last cycle, and HD3 is relative to HD1. The supply current is the sum of the vdd, vdd_pa, vdd_lo and bias currents, averaged over that cycle. Every run passed the settling check, code 0 against one LSB of full code as in the carry bench. The %d runs took %.1f core-minutes and are in \`\`%s\`\`." \
+    lappend lines [format "The whole block (\`\`%s\`\`) runs at the %s corner (%s models, %s C, %s V) at phase code %d into the stated network and its %g ohm load, %d cycles from rest at each amplitude code, one thread a run. Pout and HD1 (peak) are read from the differential load voltage in the last cycle, and HD3 is relative to HD1. The supply current is the sum of the vdd, vdd_pa, vdd_lo and bias currents, averaged over that cycle. Every run passed the settling check, code 0 against one LSB of full code as in the carry bench. The %d runs are in \`\`%s\`\`." \
         $netlist [dict get $corner name] [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] \
-        $phase $load $cycles $transients $core_minutes $dir]
+        $phase $load $cycles $transients $dir]
     lappend lines ""
     set first [lindex $rows 0]
     if {[dict get $first code] == 0} {
@@ -355,7 +356,7 @@ proc ::eldtrim::sweep::code_main {arguments} {
     # Table, data file and plot
     set output [dict get $options output-plot]
     set context [dict create dir $dir netlist $netlist corner [dict get $corners $corner] phase $phase \
-        cycles $cycles load $load transients [llength $codes] core_minutes $minutes plot $output]
+        cycles $cycles load $load transients [llength $codes] plot $output]
     write_table [dict get $options output-table] $rows $context
     plot $rows $dir [file rootname $output].dat $output "Code sweep at $corner, phase code $phase" $dir
     puts "sweep-code: wrote [dict get $options output-table], [file rootname $output].dat and $output"
@@ -577,7 +578,8 @@ proc ::eldtrim::sweep::list_table {rows} {
 
 # Write the phase sweep's table as reStructuredText
 # Context holds dir, netlist, corners (name to corner), nominal, cycles,
-# transients, core_minutes and the plot's path.
+# transients and the plot's path. The CPU time stays in the log, as in the
+# code sweep's table.
 proc ::eldtrim::sweep::phase_table {path data context} {
     variable phase_generated
     variable full_code
@@ -589,8 +591,8 @@ proc ::eldtrim::sweep::phase_table {path data context} {
     set span [expr {($count - 1) / 2}]
 
     set lines [list ".. $phase_generated" "" "Phase sweep" "===========" ""]
-    lappend lines [format "The phase calibration of the rf bench is checked against a sweep of the phase code. At each corner the whole block (\`\`%s\`\`) runs at full code %d into the stated network, %d cycles from rest, one thread a run. A phase code c delays phase B's LO by c x 360/%d degrees after phase A's. The calibration runs phase codes %d and 0, fits the third harmonic and the fundamental against the phase, and runs the fit's code and its refit's. The %d codes from %d below to %d above the code it chooses (the fitted code) are then run, reusing the calibration's runs, and the swept code is the one of least HD3 among them, the lower code on a tie. HD3 is the ratio of the third harmonic to the fundamental of the differential load voltage in the last cycle. The %d runs took %.1f core-minutes and are in \`\`%s\`\`. You can repeat the sweep with \`\`make phase-sweep\`\`, which is not part of the build or the tests." \
-        $netlist $full_code $cycles $steps $nominal $count $span $span $transients $core_minutes $dir]
+    lappend lines [format "The phase calibration of the rf bench is checked against a sweep of the phase code. At each corner the whole block (\`\`%s\`\`) runs at full code %d into the stated network, %d cycles from rest, one thread a run. A phase code c delays phase B's LO by c x 360/%d degrees after phase A's. The calibration runs phase codes %d and 0, fits the third harmonic and the fundamental against the phase, and runs the fit's code and its refit's. The %d codes from %d below to %d above the code it chooses (the fitted code) are then run, reusing the calibration's runs, and the swept code is the one of least HD3 among them, the lower code on a tie. HD3 is the ratio of the third harmonic to the fundamental of the differential load voltage in the last cycle. The %d runs are in \`\`%s\`\`. You can repeat the sweep with \`\`make phase-sweep\`\`, which is not part of the build or the tests." \
+        $netlist $full_code $cycles $steps $nominal $count $span $span $transients $dir]
     lappend lines ""
 
     # Fitted and swept codes of each corner
@@ -857,7 +859,7 @@ proc ::eldtrim::sweep::phase_main {arguments} {
     # Table and plot
     set output [dict get $options output-plot]
     set context [dict create dir $dir netlist $netlist corners $corners nominal $nominal cycles $cycles \
-        transients [llength $logs] core_minutes $minutes plot $output]
+        transients [llength $logs] plot $output]
     phase_table [dict get $options output-table] $data $context
     phase_plot $data $dir $output "Phase sweep at full code, runs in $dir"
     puts "sweep: wrote [dict get $options output-table], $output_data and $output"

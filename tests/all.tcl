@@ -172,8 +172,22 @@ proc main {arguments} {
     }
 
     # Flag listed names that no test carries
+    # A name is passed over only when its own file (model-6.2 in model.test) lies beside the files run but did not run.
+    set ran [lmap path $files {file normalize $path}]
+    set folders [lsort -unique [lmap path $ran {file dirname $path}]]
     foreach name [dict keys $misses] {
-        if {![dict exists $seen $name]} {
+        if {[dict exists $seen $name]} {
+            continue
+        }
+        set owner "[lindex [split $name -] 0].test"
+        set elsewhere 0
+        foreach folder $folders {
+            set path [file join $folder $owner]
+            if {[file exists $path] && $path ni $ran} {
+                set elsewhere 1
+            }
+        }
+        if {!$elsewhere} {
             puts "FAILED $name is listed in known_misses but no test has that name"
             incr failed
         }

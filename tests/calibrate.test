@@ -220,4 +220,37 @@ foreach {corner nominal swept} {tt 85 85 tt 65 85 tt 105 85 slow_hot 85 84 slow_
     incr number
 }
 
+puts "calibrate: predict's values against a hand two-phase model"
+
+# Hand |H3| / |H1| of the model at a code
+proc hand_ratio {a1 b1 a3 b3 code} {
+    lassign [phasor $a1 $b1 1 $code] re1 im1
+    lassign [phasor $a3 $b3 3 $code] re3 im3
+    expr {hypot($re3, $im3) / hypot($re1, $im1)}
+}
+
+test calibrate-4.1 {predict gives the model's |H3| / |H1| at codes across the branch} {
+    set a1 {1.0 0.0}
+    set b1 {0.9 0.1}
+    set a3 {0.2 0.1}
+    set b3 {-0.15 0.05}
+    set runs [list [list 85 [phasor $a1 $b1 1 85] [phasor $a3 $b3 3 85]] [list 0 [phasor $a1 $b1 1 0] [phasor $a3 $b3 3 0]]]
+    set table [eldtrim::calibrate::predict $runs]
+    list [dict size $table] [lmap code {1 40 85 120 170} {
+        expr {abs([dict get $table $code] - [hand_ratio $a1 $b1 $a3 $b3 $code]) <= 1e-9 * [hand_ratio $a1 $b1 $a3 $b3 $code]}
+    }]
+} {170 {1 1 1 1 1}}
+
+# H1 = 1 + e^(-j 2 pi (c - 100) / 512) peaks at code 100 and H3 = 0.1 is flat,
+# so the least ratio is where H1 peaks
+test calibrate-4.2 {with a flat H3 the argmin follows the fundamental's peak} {
+    set a1 {1.0 0.0}
+    set turn [expr {2.0 * acos(-1) * 100 / 512.0}]
+    set b1 [list [expr {cos($turn)}] [expr {sin($turn)}]]
+    set runs [list [list 0 [phasor $a1 $b1 1 0] {0.1 0.0}] [list 100 [phasor $a1 $b1 1 100] {0.1 0.0}]]
+    set table [eldtrim::calibrate::predict $runs]
+    list [eldtrim::calibrate::argmin $table] [expr {abs([dict get $table 100] - 0.05) <= 1e-9}] \
+        [expr {abs([dict get $table 50] - 0.1 / hypot(1.0 + cos($turn / 2.0), sin($turn / 2.0))) <= 1e-9}]
+} {100 1 1}
+
 cleanupTests

@@ -283,4 +283,53 @@ test rf-5.4 {the LO wiring estimate goes onto a schematic and not onto an extrac
         [expr {1e15 * [eldtrim::lo::wiring [list wiring table netlist [file join $cases extracted_header.spice]] $table]}]
 } {100.0 0.0 100.0}
 
+puts "rf: the calibration table in the log"
+
+# Collect what is written to stdout while a transform sits on it
+namespace eval capture {
+    variable text ""
+    proc initialize {handle mode} {
+        return {initialize finalize write}
+    }
+    proc finalize {handle} {}
+    proc write {handle buffer} {
+        variable text
+        append text $buffer
+        return ""
+    }
+    namespace export *
+    namespace ensemble create
+}
+
+# Return what a script prints on stdout
+proc printed {script} {
+    set ::capture::text ""
+    flush stdout
+    chan push stdout capture
+    set code [catch {uplevel 1 $script} message]
+    flush stdout
+    chan pop stdout
+    if {$code} {
+        return -code error $message
+    }
+    return $::capture::text
+}
+
+# The last fit predicts 0.01 (-40 dBc) at code 80. The aligned run at code 0
+# lies off the branch and reads -20 dBc, and the chosen run reads -40 dBc.
+test rf-6.1 {the table gives each run's code and both ratios in dBc, and the last fit's least} {
+    set calibration [dict create code 80 first 80 moved {} predicted {80 0.01 81 0.02} \
+        runs [dict create 0 {h1 {1.0 0.0} h3 {0.1 0.0}} 80 {h1 {1.0 0.0} h3 {0.0 0.01}}]]
+    split [string trimright [printed {eldtrim::rf::print_table $calibration}] \n] \n
+} [list "calibration:   code  predicted (dBc)  simulated (dBc)" \
+    "calibration:      0   off the branch           -20.00" \
+    "calibration:     80           -40.00           -40.00  chosen" \
+    "calibration: the first fit picked code 80, the last fit's least is -40.00 dBc at code 80"]
+
+test rf-6.2 {a refit that moved the code says so, and the least is read from the last fit} {
+    set calibration [dict create code 81 first 80 moved 81 predicted {80 0.02 81 0.001} \
+        runs [dict create 80 {h1 {2.0 0.0} h3 {0.02 0.0}} 81 {h1 {2.0 0.0} h3 {0.0 -0.002}}]]
+    lindex [split [string trimright [printed {eldtrim::rf::print_table $calibration}] \n] \n] end
+} {calibration: the first fit picked code 80, the last fit's least is -60.00 dBc at code 81, and the refit moved the code once}
+
 cleanupTests

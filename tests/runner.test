@@ -84,4 +84,52 @@ test runner-1.11 {a missing test file fails the run} {
     list $code [last_line $output]
 } {1 {0 passed, 1 failed}}
 
+puts "runner: subsets and full runs, and the names listed for files that did not run"
+
+# Run the runner with no file argument on a tree of its own in build/, holding
+# the given cases as its tests and the given misses as its known_misses
+proc run_full {misses args} {
+    global root
+    set tree [file join $root build tests runner [file rootname $misses]]
+    file delete -force $tree
+    file mkdir [file join $tree tests]
+    file copy [file join $root tests all.tcl] [file join $tree tests all.tcl]
+    file copy [file join $root tests cases $misses] [file join $tree tests known_misses]
+    foreach name $args {
+        file copy [file join $root tests cases $name] [file join $tree tests $name]
+    }
+    set code [catch {exec [info nameofexecutable] [file join $tree tests all.tcl] 2>@1} output]
+    if {$code} {
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error "the runner could not be started: $output"
+        }
+        set code [lindex $::errorCode 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+test runner-1.12 {on a subset, a listed name of a file that did not run is not checked} {
+    lassign [run_runner runner_listed.misses runner_pass.test] code output
+    list $code [string match "*runner_fail-1.2*" $output] [last_line $output]
+} {0 0 {2 passed, 0 failed}}
+
+test runner-1.13 {on a subset, a listed name that its own file no longer carries still fails the run} {
+    lassign [run_runner runner_stale_ran.misses runner_pass.test] code output
+    list $code [string match "*runner_pass-1.3 is listed in known_misses but no test*" $output] \
+        [string match "*runner_fail-1.2*" $output] [last_line $output]
+} {1 1 0 {2 passed, 1 failed}}
+
+test runner-1.14 {a full run flags a listed name whose file ran without it and one whose file is gone} {
+    lassign [run_full runner_full.misses runner_pass.test runner_fail.test] code output
+    list $code [string match "*known miss runner_fail-1.2: wrong on purpose*" $output] \
+        [string match "*runner_pass-1.3 is listed in known_misses but no test*" $output] \
+        [string match "*runner_gone-1.1 is listed in known_misses but no test*" $output] [last_line $output]
+} {1 1 1 1 {3 passed, 2 failed}}
+
+test runner-1.15 {a full run whose listed names are all carried passes} {
+    lassign [run_full runner_listed.misses runner_pass.test runner_fail.test] code output
+    list $code [string match "*known miss runner_fail-1.2*" $output] [last_line $output]
+} {0 1 {3 passed, 0 failed}}
+
 cleanupTests

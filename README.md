@@ -129,6 +129,47 @@ The calibration is checked against a brute-force sweep (`tclsh eldtrim/eldtrim.t
 
 ![HD3 against phase code at tt and slow_hot, fitted codes marked](doc/phase_sweep.svg)
 
+## Driving the block from your own bench
+
+The rf and carry benches place the block (subcircuit scpa of `spice/scpa.spice`) as instance `xdut` in `benches/eldtrim/block_bench.spice`, with its load in the stated network. To run the block in a bench of your own, drive it the same way.
+
+Each corner is one section of each of the kit's four corner libraries, with the temperature and the supply as `.param vdd`, as `eldtrim/kit.tcl` writes them:
+
+| corner | cornerMOSlv.lib | cornerRES.lib | cornerCAP.lib | cornerHBT.lib | .temp | vdd (V) |
+|---|---|---|---|---|---|---|
+| tt | mos_tt | res_typ | cap_typ | hbt_typ | 27 | 1.2 |
+| slow_hot | mos_ss | res_wcs | cap_wcs | hbt_wcs | 125 | 1.2 |
+| fast_cold | mos_ff | res_bcs | cap_bcs | hbt_bcs | -40 | 1.2 |
+
+The libraries are named without a path. Copy the kit's `libs.tech/ngspice/.spiceinit` beside your deck and set `PDK_ROOT` and `PDK` (`ihp-sg13g2`) in the environment of ngspice, because the file finds the model folder and the OSDI models through them.
+
+The benches drive the ports as follows:
+
+| port | drive |
+|---|---|
+| vdd, vdd_pa, vdd_lo | each its own voltage source at vdd, so that each current can be read |
+| vss | ground |
+| ibias | 100 uA from a current source whose other end sits on a source of its own at vdd (vbias_source), not on the vdd pin |
+| lo_a_p, lo_a_n | 0.9 GHz sines of 100 mV amplitude a pin (400 mVppd differential) on 1.05 V, lo_a_p at 0 degrees and lo_a_n at 180 degrees |
+| lo_b_p, lo_b_n | the same sines at sine phases -c x 360/512 and 180 - c x 360/512 degrees for phase code c, so phase B lags phase A |
+| bin[3:0] | bits 0 to 3 of the amplitude code, at vdd for a one |
+| th[14:0] | the upper four bits as a thermometer code, th[i] at vdd when floor(code / 16) is greater than i |
+| out_p, out_n | the top plates, into scpa_network of `benches/eldtrim/network.spice` |
+
+The supply current idd_ma and the efficiency count the bias source beside vdd, vdd_pa and vdd_lo, each averaged over the last cycle, and the bench prints its share as ibias_ma.
+
+A schematic holds no LO wiring, so the benches place the sizing table's estimate (`lo_wiring`, 100 fF) from each of the four internal LO nets to ground. These are the converter outputs of both phases, `xdut.xa.lo`, `xdut.xa.lob`, `xdut.xb.lo` and `xdut.xb.lob`. An extracted netlist (one with Magic's ext2spice header) holds its own wiring and gets none.
+
+The top plates end on capacitors inside the block, and the transformer's primary in the stated network is a controlled current source. Their only DC path is 1 Gohm from each top plate to ground in the network (rdc_p and rdc_n), so a load of your own must give them one as well.
+
+To run one bench at one corner on the schematic block:
+
+```
+signoff sim signoff/scpa.toml rf --corner tt --schematic
+```
+
+Once the block is drawn, the same command without `--schematic` runs the bench on the extracted block.
+
 ## Design faults
 
 Each fault entry of `signoff/scpa.toml` plants a patch from `tests/faults/` in a copy of the project, and sign-off runs the named row alone there. The figures are from the sign-off run of 2026-12-20 at 08:25.
@@ -232,4 +273,4 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 | tests/ | tcltest suites, run by `tests/all.tcl`; `tests/known_misses` lists the cases that fail and may, and `tests/faults/` holds the patches that the fault entries plant |
 | doc/ | `design_review.rst`, `ratio_study.md`, which `eldtrim study-ratio` writes, `transient_cost.rst`, which `eldtrim transient-study` writes, and the tables and plots of the code and phase sweeps, which `eldtrim sweep-code` and `eldtrim sweep` write |
 
-The tests end with the line `N passed, N failed`. A failing case that is listed in `tests/known_misses` is printed and does not fail the run, and a listed case that passes fails the run until it is taken off the list.
+The tests end with the line `N passed, N failed`. A failing case that is listed in `tests/known_misses` is printed and does not fail the run, and a listed case that passes fails the run until it is taken off the list. `tclsh tests/all.tcl tests/NAME.test ...` runs the named files alone and passes over the listed names whose own file exists but did not run (model-6.2 belongs to `tests/model.test`).
