@@ -8,11 +8,12 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZES = spice/scpa_sizes.spice eldtrim/sizes.tcl
 
-CELLS = scpa_unit scpa_unit_dummy scpa_switch_k1 scpa_switch_k16 scpa_slice16
+SWITCHES = scpa_switch_k1 scpa_switch_k2 scpa_switch_k4 scpa_switch_k8 scpa_switch_k16
+CELLS = scpa_unit scpa_unit_dummy $(SWITCHES) scpa_slice16 scpa_array
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = scpa_unit scpa_unit_dummy scpa_switch scpa_slice16 scpa_array cml_buffer cml_to_cmos scpa_bias scpa_phase scpa
 
-.PHONY: all build size netlists layouts test block-cost sweep-code phase-sweep clean
+.PHONY: all build size netlists placement layouts test block-cost sweep-code phase-sweep floorplan clean
 
 all: build sweep-code
 
@@ -43,7 +44,15 @@ sweep-code: size
 phase-sweep: size
 	tclsh eldtrim/eldtrim.tcl sweep
 
-layouts: size
+# Check the array's floorplan before it is drawn
+placement:
+	tclsh eldtrim/eldtrim.tcl placement --plan layout/scpa_array.plan
+
+# Redraw the floorplan's picture after a change of the plan (outside CI)
+floorplan:
+	tclsh eldtrim/eldtrim.tcl placement --plan layout/scpa_array.plan --svg doc/array_floorplan.svg
+
+layouts: size placement
 	@$(MAKE) --no-print-directory $(GDS)
 
 build/gds/scpa_unit.gds build/gds/scpa_unit_dummy.gds: build/gds/%.gds: layout/scpa_unit.tcl layout/common.tcl $(SIZES)
@@ -53,6 +62,10 @@ build/gds/scpa_unit.gds build/gds/scpa_unit_dummy.gds: build/gds/%.gds: layout/s
 build/gds/scpa_switch_k%.gds: layout/scpa_switch.tcl layout/common.tcl $(SIZES)
 	@mkdir -p build/gds build/mag build/log
 	CELL=scpa_switch_k$* K=$* $(MAGIC) layout/scpa_switch.tcl > build/log/scpa_switch_k$*.log 2>&1 || (tail -20 build/log/scpa_switch_k$*.log; exit 1)
+
+build/gds/scpa_array.gds: layout/scpa_array.tcl layout/scpa_array.plan layout/scpa_unit.tcl eldtrim/placement.tcl build/gds/scpa_unit_dummy.gds $(SWITCHES:%=build/gds/%.gds) layout/common.tcl $(SIZES)
+	@mkdir -p build/gds build/mag build/log
+	CELL=scpa_array $(MAGIC) layout/scpa_array.tcl > build/log/scpa_array.log 2>&1 || (tail -20 build/log/scpa_array.log; exit 1)
 
 build/gds/scpa_slice16.gds: layout/scpa_slice16.tcl build/gds/scpa_unit.gds build/gds/scpa_unit_dummy.gds build/gds/scpa_switch_k16.gds layout/common.tcl $(SIZES)
 	@mkdir -p build/gds build/mag build/log

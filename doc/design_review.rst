@@ -368,3 +368,73 @@ The rf bench calibrates phase B's code as the plan describes (``eldtrim/calibrat
      - the README's RF bench section
 
 The reviewer also found consistent: the fitted phasor model within 0.15 dB of the 41 swept codes at tt and within 0.23 dB at slow_hot except codes 83 and 84 (1.0 and 1.75 dB at the -57 to -59 dBc level, argmin unchanged), a landing on the swept code from every swept nominal code, H3 settling to -82 to -87 dBc between cycles 4 and 5 near the null, one null in codes 1 to 170, the loss taken against the aligned run (1.28, 1.29 and 1.25 dB against the ideal 1.249), and that msb_cap_scale cannot be calibrated away (about -39.3 dBc at best). It noted that no single code meets the -50 dBc stretch row at all three corners (code 85 reads -48.67 dBc at slow_hot and code 84 -48.6 dBc at fast_cold), so the code must be trimmed for each part, and that phase_50_no_recal is caught only because it switches the calibration off, which recovers codes 85, 84 and 86 from code 71.
+
+Review of the layout plan
+-------------------------
+
+These findings come from "Design review of the plan" (Review of the layout plan), which tried to break the plan's layout requirements before the array was drawn. Its figures are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Per-cell weight bounds pass arrays that fail the rows: thermometer cells ramping from 16.2 to 15.8 units give INL +1.4 LSB at codes 112 to 127, because one array cell serves four times.
+     - blocks dnl, inl, dnl_carry and the mismatch rows
+     - The array is gated on INL at most 0.4 LSB and DNL at most 0.3 LSB from its extracted weights over all 255 transitions.
+     - ``eldtrim/placement.tcl`` computes INL and DNL over all 255 transitions from cell weights (placement-3.4 to 3.9 hold it to hand calculations). The run on the extracted array's weights, with the review's ramp as a case that must fail, is not built yet (``release1:cell:array``).
+   * - The layout half of msb_cap_scale, planted in the one array generator, scales all four arrays and cancels out, and scaling only phase A's schematic fails LVS instead of hd3.
+     - the planted-MSB proof on the extracted block
+     - The generators let phase A's arrays be drawn from a unit cell of their own, and the patch scales only those units in layout and schematic.
+     - ``layout/scpa_array.tcl`` takes its unit cell's name from ``UNIT`` (default ``scpa_array_unit``). The patch and the block it plants it in are not built yet (``release1:fault:msb_cap_scale``).
+   * - If the linearity bench fits the switch bow at codes 127 and 128, its INL there cannot differ from the carry bench's by more than half the carry DNL, so the 0.2 LSB comparison cannot fail.
+     - inl and inl_mc by an unchecked method
+     - The bow is fitted at codes 64 and 192, and codes 127 and 128 are the independent check.
+     - Not built yet (``release1:bench:linearity``).
+   * - A second simulation of the calibrated HD3 within 1 dB cannot pass by numerics alone near -58 dBc.
+     - the second-simulation proof of the rf figures
+     - Pout within 0.05 dB, the aligned run's HD3 within 0.5 dB and the calibrated run's complex H3 within -66 dBc of H1.
+     - Not built yet; it comes with the benches on the extracted block (``release1:cell:scpa``).
+   * - The rf bench needs up to 4 transients a corner, so the worst count is 48 full and 6 short transients, and the measured rest of the run was not given.
+     - CI within 60 minutes on 2 cores
+     - The budget is set on the worst count and the measured rest of the run on 2 cores, and measured again by each layout issue.
+     - ``.ci/run`` prints each step's time and the extracted elements of the slice and the array. The cost of an extracted transient of the array is not measured yet (``release1:cell:array``).
+
+Array floorplan
+---------------
+
+The array's floorplan (``doc/array_floorplan.md``, the map ``layout/scpa_array.plan``) went to a fresh reviewer before the generator was written, with only the specification, the plan and the map. The reviewer worked in a stand-in of its own in Magic (plates, MIMs, TopMetal1 lines, the two TopMetal2 straps, the 64 tracks and the free place, extracted with coupling capacitance, and a version with Via4 taps through resistance extraction), which was not kept in the project, so the figures in the first two columns are the review's. Its five findings, and what was done about each, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The tracks couple to the top plate through the gaps between rows, by an amount that follows the number of tracks a cell has and not its units: a full-height track took 0.57 fF in an outer slot and 0.25 fF in an inner one. The thermometer cells gained 8.6 % of parasitic weight, T13 with four tracks 10.3 %, B0 and B1 12.6 %. From these weights alone INL read -0.38 LSB at code 200 and DNL -0.27 LSB at 15 to 16, and -0.43 and -0.30 LSB with the high capacitance corner, against the array's gate of 0.4 and 0.3 LSB. With vss shields over the tracks the stand-in read -0.20 and +0.17 LSB.
+     - blocks the array's weight gate, and through it dnl, inl and the mismatch rows
+     - Every gap between two rows of plates holds a vss shield on Metal5 across the whole grid, and each unit reaches its track through a tab of its own into the gap below it, so that every unit brings the same piece of bottom plate into the gap. T13 keeps its four tracks and the binary cells their slots, because the shields leave the tracks little to see.
+     - The extracted array's weight run at every corner (not built yet, ``release1:cell:array``).
+   * - The rows are longer than the array (the top row runs from -25.5 to 119.1 um) and were fed from the left only, through straps 7.5 um wide, so the shared path read 0.26 to 0.28 ohm a rail to the farthest switch, and each switch's via stack, two rows of Via1 in a 0.8 um rail, about 5 to 11 ohm, 3 % of a 16-unit cell's on-resistance.
+     - blocks the rails' 0.15 ohm share; about +0.3 LSB of carry INL at slow_hot
+     - Each row strap now reaches 7.5 um over the channel (vdd_pa) or past the row (vss), 15 um wide, the verticals on the left are 20 um wide, and each switch's via array runs 8 um (vdd_pa) or the cell's width (vss). A second feed on the right was not drawn, because the right side is kept for the top plate's way to the block's axis.
+     - The DC solve of the extracted array's rails, to each switch's via array and to its Metal1 rail, and the ratio study on the extracted array, which holds each switch's via array in its on-resistance (not built yet, ``release1:cell:array``).
+   * - Resistance extraction of the grid alone gave 2.67 wire resistors a unit (two a Via4 tap, two a ring dummy), which leaves little of the aim of 4 a unit for 19 switch cells, 38 rail stacks, buses, LO and data.
+     - the CI budget
+     - None that meets the aim. The array extracts to 13.0 wire resistors a unit (3,307, ``signoff extract`` at this commit), of which the switch cells hold 5.3 a unit when each is extracted on its own, because every finger's contacts are nodes of its rails. Joining each switch's rails only through its own via arrays took 490 resistors off. The cost of an extracted transient decides whether the switch cells must be redrawn.
+     - ``.ci/run`` prints the extracted counts on every run; the timed transient of the extracted array is not built yet (``release1:cell:array``).
+   * - The lo bus ran 0.3 um from a data track, with about half of its capacitance to the data lines, 110 to 150 fF a line in all against the sizing's 100 fF, and a data line coupled to the LO could glitch an off cell's NAND input, which no bench sees because its data sources are ideal.
+     - the LO current goal; a hidden risk of the data lines
+     - The lo bus now runs 1 um from the nearest data track. The rest of the LO wiring is measured on the extracted block. The glitch is not covered yet.
+     - The extracted block's LO line capacitance and vdd_lo current (``release1:cell:scpa``). A bench that drives the data lines through about 1 kohm and checks that off cells' bottom plates stay quiet is not built (``release1:cell:array``).
+   * - Under Magic's own rules a Via4 under a plate touches the MIM's bottom plate (MIM.i, 0.81 um), which the kit's KLayout deck does not check; a TopVia1 must stay 1.17 um from Vmim; and the row lines meet the ring's vss TopMetal1 at exactly the 1.64 um rule.
+     - DRC and LVS by construction
+     - Each Via4 sits on a tab 0.86 um from the MIM. The dummies keep the unit cell's corner tie, which meets the 1.17 um rule, and the free place's plate goes to a vss track instead of up to the top plate. The row lines keep the rule's exact spacing, as the signed-off cells do.
+     - The kit's deck passes scpa_array in ``signoff run``. Magic's full rules, run once on the built array (2026-12-20, its script not kept), mark only MIM.e where the TopMetal1 arms leave a MIM, 4 a capacitor, as they do on the signed-off scpa_unit.
+
+The reviewer also found consistent: the cell counts, the track table against the map and the mirrored slots; centroids exact but for B0 and the free place, and 0.0003 LSB from a 1 % gradient; edge and strap effects on the top plate under 0.011 fF a unit, under 0.08 LSB of INL without the tracks; LO and data skew of 2 to 4 ps from near to far, the same in all four arrays by mirroring; bottom-plate resistance differences between cells worth about 0.01 LSB; the metal spacings of tracks, buses, plates and straps; Metal4 stubs that never cross a track; and about 1 mA more supply current in all from the added bottom-plate wiring.

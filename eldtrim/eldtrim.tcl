@@ -23,6 +23,7 @@ proc usage {{status 2}} {
     puts stderr "       tclsh eldtrim/eldtrim.tcl calibrate|carry \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--corner NAME]"
     puts stderr "           \[--phase CODE] \[--code CODE] \[--cycles N] \[--table FILE] \[--network FILE] \[--model 0|1]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl netlists NETLIST..."
+    puts stderr "       tclsh eldtrim/eldtrim.tcl placement \[--plan FILE] \[--svg FILE]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl transient-study \[--search {SETTING FIRST LAST}] \[--hd3 CODE] \[--settings LIST]"
     puts stderr "           \[--start SETTING] \[--cycles N] \[--width N] \[--reuse 1] \[--output FILE] \[--netlist FILE]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl block-cost \[--cycles N] \[--table FILE] \[--netlist FILE] \[--dir FOLDER]"
@@ -70,6 +71,9 @@ proc main {arguments} {
         }
         sweep {
             set code [catch {package require eldtrim::sweep; eldtrim::sweep::phase_main $rest} message]
+        }
+        placement {
+            set code [catch {package require eldtrim::placement; eldtrim::placement::main $rest} message]
         }
         help - -h - --help {
             usage 0

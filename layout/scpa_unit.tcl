@@ -157,8 +157,27 @@ proc ::scpa_unit::draw_dummy {geometry} {
     port_label vss m5 1 0 $pad_high $rail $pitch
 }
 
-# Draw one of the two cells afresh, its outline fixed to the pitch
-proc ::scpa_unit::build {cell geometry} {
+# Draw the array's unit with bp on its plate and top on a TopMetal1 arm through the place
+# The arm runs only across the place, so that rows of units join into
+# lines and nothing of the top plate passes between two rows.
+proc ::scpa_unit::draw_array_unit {geometry} {
+    draw_capacitor $geometry
+    dict with geometry {}
+
+    set arm_half [expr {$arm / 2.0}]
+    set plate_half [expr {$plate / 2.0}]
+    set pad_half [expr {$pad / 2.0}]
+    paint_box m6 0 [expr {$middle - $arm_half}] $pitch [expr {$middle + $arm_half}]
+
+    port_label top m6 1 [expr {$middle + $pad_half}] [expr {$middle - $arm_half}] \
+        $pitch [expr {$middle + $arm_half}]
+    port_label bp m5 2 [expr {$middle - $plate_half}] [expr {$middle - $plate_half}] \
+        [expr {$middle + $plate_half}] [expr {$middle + $plate_half}]
+}
+
+# Draw a unit cell afresh, its outline fixed to the pitch
+# Kind names the drawing when the cell has a name of its own.
+proc ::scpa_unit::build {cell geometry {kind ""}} {
     if {$cell ni [cellname list allcells]} {
         cellname create $cell
     }
@@ -167,9 +186,13 @@ proc ::scpa_unit::build {cell geometry} {
     erase *
     select clear
 
-    switch $cell {
+    if {$kind eq ""} {
+        set kind $cell
+    }
+    switch $kind {
         scpa_unit       { draw_unit $geometry }
         scpa_unit_dummy { draw_dummy $geometry }
+        array_unit      { draw_array_unit $geometry }
         default         { error "no drawing for cell $cell" }
     }
 
@@ -180,9 +203,9 @@ proc ::scpa_unit::build {cell geometry} {
 }
 
 # Draw and write the cell that CELL names
-# The slice script sources this file for its procs only.
+# The slice and array scripts source this file for its procs only.
 set cell [expr {[info exists ::env(CELL)] ? $::env(CELL) : ""}]
-if {$cell eq "scpa_slice16"} {
+if {$cell eq "scpa_slice16" || [string match scpa_array* $cell]} {
     return
 }
 if {[catch {

@@ -60,8 +60,9 @@ XU16 top bp scpa_unit
 .ends scpa_cell_k16
 
 * 15 thermometer cells of 16 units, binary cells of 1, 2, 4 and 8 units
-* The dummies stand for the layout's ring of 68 around the 16 x 16 grid and
-* the one place of the grid that no cell takes.
+* The dummies stand for the layout's ring of 68 around the 16 x 16 grid. The
+* one place of the grid that no cell takes holds a unit with its bottom plate
+* on vss, an always-off unit, so that its row of the top plate runs on unbroken.
 .subckt scpa_array lo th[14] th[13] th[12] th[11] th[10] th[9] th[8] th[7] th[6] th[5] th[4] th[3] th[2] th[1] th[0]
 + bin[3] bin[2] bin[1] bin[0] top vdd vdd_pa vss
 XB0 lo bin[0] top vdd vdd_pa vss scpa_cell_k1
@@ -151,5 +152,5 @@ XD65 vss scpa_unit_dummy
 XD66 vss scpa_unit_dummy
 XD67 vss scpa_unit_dummy
 XD68 vss scpa_unit_dummy
-XD69 vss scpa_unit_dummy
+XF top vss scpa_unit
 .ends scpa_array

@@ -2,7 +2,7 @@
 
 eldtrim sizes, simulates and calibrates switched-capacitor RF power DACs on IHP SG13G2. It is proved on one block, the harmonic-rejecting SCPA sub-array of the I/Q RF power DAC in "A 65nm CMOS I/Q RF Power DAC with 24 - 42dB 3rd Harmonic Cancellation and up to 18dB Mixed-Signal Filtering" (Circuit Implementation), redrawn at 1.2 V. Two SCPA arrays take the same 8-bit amplitude code with LO phases 60 degrees apart and share their top plates, so the third harmonic cancels at the output while the fundamental loses 1.25 dB.
 
-This release holds the sizing of the block, the netlists of the whole sub-array with its LO path, the rf bench with its phase calibration and the carry bench on the whole block at schematic level, and the central cells of the array in layout. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each drawn cell is extracted with wire resistance and capacitance and simulated by its bench on the extracted netlist. The LO path, the output power, HD3 after the phase calibration, summing loss, supply current and carry linearity are simulated on the whole block at schematic level. The linearity bench and the layout of the sub-array are not built yet, and `signoff/pending` lists each missing part.
+This release holds the sizing of the block, the netlists of the whole sub-array with its LO path, the rf bench with its phase calibration and the carry bench on the whole block at schematic level, and, in layout, the central cells and the array of one side of one phase. `eldtrim size` derives every size from equations, the kit's device figures and a behavioural model of the array, and writes the one sizing table that the netlists and layout generators read. Each drawn cell is extracted with wire resistance and capacitance and simulated by its bench on the extracted netlist. The LO path, the output power, HD3 after the phase calibration, summing loss, supply current and carry linearity are simulated on the whole block at schematic level. The linearity bench, the LO path's layout and the layout of the whole sub-array are not built yet, and `signoff/pending` lists each missing part.
 
 ## Set-up
 
@@ -236,10 +236,43 @@ From rest, 4 cycles were the fewest whose last two passed the settling check at 
 |---|---|---|
 | scpa_unit | one cap_cmim unit capacitor, TopMetal1 top plate and Metal5 bottom plate, on a 4.92 um pitch | top, bp |
 | scpa_unit_dummy | the same unit with both plates on vss, for the dummy ring | vss |
-| scpa_switch_k1, scpa_switch_k16 | NAND2 gating of the LO with the data line, a two-inverter predriver and the switch inverter on vdd_pa, for 1 and 16 units | lo, d, bp, vdd, vdd_pa, vss |
+| scpa_switch_k1 to scpa_switch_k16 | NAND2 gating of the LO with the data line, a two-inverter predriver and the switch inverter on vdd_pa, for 1, 2, 4, 8 and 16 units | lo, d, bp, vdd, vdd_pa, vss |
 | scpa_slice16 | scpa_switch_k16 driving 4 x 4 units, with 12 dummies on three sides | lo, d, bp, top, vdd, vdd_pa, vss |
+| scpa_array_unit | the array's unit: the same capacitor with its bottom plate left for a track below and a TopMetal1 arm across the place | top, bp |
+| scpa_array | one side of one phase, `spice/scpa_array.spice` | lo, th[14:0], bin[3:0], top, vdd, vdd_pa, vss |
 
 The predriver has two inverters, so a cell whose data line is low holds its bottom plate at vss and stays in the capacitive divider. Every size is in `spice/scpa_sizes.spice`, which `eldtrim size` writes and the netlists and layout generators read (through `eldtrim/sizes.tcl`).
+
+## Array layout
+
+`layout/scpa_array.tcl` draws scpa_array from the placement map `layout/scpa_array.plan`, which names the owner of each of the 18 x 18 places, the four bottom-plate tracks under each column and the place of each switch cell. `doc/array_floorplan.md` gives the floorplan and its reasons, with the picture `doc/array_floorplan.svg`, which `make floorplan` draws from the map. The inner 16 x 16 places hold the 255 units and a free place, in a ring of 68 dummies, on the unit's 4.92 um pitch. Every cell but the 1-unit cell is point-symmetric about the centre, and the 1-unit cell takes a place next to it. The free place holds a unit whose bottom plate sits on vss, an always-off unit, so the schematic (`spice/scpa_array.spice`, instance XF) adds 4.61 fF to each array's top plate as well.
+
+Each unit's top plate runs on a TopMetal1 line through its row, and two TopMetal2 straps join the 16 lines. Its bottom plate reaches its cell's Metal4 track under the plate through a tab and one Via4 clear of the MIM, and every unit has the same four tracks under it. A vss shield on Metal5 lies in every gap between two rows of plates. The tracks leave the grid under the ring into a channel of Metal5 buses, one a cell, that ends on the cell's switch. The 19 switch cells stand in one row below the grid (T0 to T8) and one above it (T9 to T14 and the binary cells), on places of three pitches. The unit cell is a parameter of the generator (`UNIT=name`), so that phase A's arrays can be drawn from a cell of their own.
+
+| net | drawn as |
+|---|---|
+| vdd_pa | each switch's Metal1 rail joined by one via array to a TopMetal2 strap 15 um wide along the row's inner edge, and both rows joined by a TopMetal2 strap 20 um wide on the left, which holds the port |
+| vss | as vdd_pa along the row's outer edge, both rows joined by a TopMetal2 strap further left, and the ring's rail tied to it through a TopMetal1 stub |
+| vdd | each switch's Metal2 rail joined to a Metal3 strap, both rows joined by a Metal4 line on the left |
+| lo | a Metal3 bus a row, 1 um from the nearest data track, both joined by a Metal2 line on the left |
+| th[i], bin[i] | from each switch's gap a Metal3 track of its own to the left edge |
+| top | the right-hand TopMetal2 strap |
+
+`make build` runs the placement check (`tclsh eldtrim/eldtrim.tcl placement`) before it draws the array. The check fails unless every cell's centroid lies within a quarter pitch of the grid's centre, the 1-unit cell takes one of the four places around it and the free place's column has a vss track, and it prints the INL and DNL that a linear capacitance gradient of 1 % from edge to edge (corner to corner along a diagonal) gives from the weights alone. On the committed map every cell's centroid lies on the centre and the 1-unit cell 0.71 pitch from it, and the gradient gives at most 0.00031 LSB of INL and DNL, from the 1-unit cell alone (0 along the diagonal that it sits on). `tests/placement.test` holds the check to a map just past the bound, maps with the worse cell first and last, a hand calculation of the gradient figure and missing, short and garbled maps.
+
+scpa_array is 194.1 x 165.4 um (32,102 um2). It passes drc, lvs and pex (parasitics rc) in `signoff run`, and `.ci/run` prints its extracted elements next to the slice's. At this commit `signoff extract signoff/scpa.toml scpa_array` writes 236 transistors, 324 cap_cmim, 3,307 wire resistors and 3,641 wire capacitors, or 13.0 wire resistors a unit against the aim of 4 (at most 5), so the aim is not met:
+
+| part | wire resistors | a unit |
+|---|---|---|
+| vss (switch rails, ring dummies, shields, vss tracks, straps) | 1,227 | 4.81 |
+| bottom plates (tabs, tracks, buses, switch outputs) | 697 | 2.73 |
+| switch cells' inner nets | 374 | 1.47 |
+| top plate | 351 | 1.38 |
+| vdd | 338 | 1.33 |
+| vdd_pa | 180 | 0.71 |
+| lo and data | 140 | 0.55 |
+
+The 19 switch cells alone extract to 1,359 wire resistors when each is extracted on its own (74 for scpa_switch_k16, 60 to 66 for the binary ones), 5.3 a unit, because every finger's contacts are nodes of their rails, so the aim cannot be met with these switch cells. Joining each switch's rails only through its own via arrays, rather than also through Metal1 and Metal2 bridges to the next switch, took 490 resistors off. `signoff/pending` keeps the figure under the array until an extracted transient of the array is timed, which decides whether the switch cells must be redrawn.
 
 ## Slice bench
 
