@@ -13,7 +13,8 @@ CELLS = scpa_unit scpa_unit_dummy $(SWITCHES) scpa_slice16 scpa_array
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = scpa_unit scpa_unit_dummy scpa_switch scpa_slice16 scpa_array cml_buffer cml_to_cmos scpa_bias scpa_phase scpa
 
-.PHONY: all build size netlists placement layouts test block-cost sweep-code phase-sweep floorplan clean
+.PHONY: all build size netlists placement layouts test block-cost sweep-code phase-sweep floorplan clean \
+	extract-array rails weights array-study array-cost warm-start
 
 all: build sweep-code
 
@@ -85,3 +86,24 @@ standin: build/gds/scpa_standin.gds
 build/gds/scpa_standin.gds: layout/scpa_standin.tcl build/gds/scpa_slice16.gds layout/common.tcl
 	@mkdir -p build/gds build/mag build/log
 	CELL=scpa_standin $(MAGIC) layout/scpa_standin.tcl > build/log/scpa_standin.log 2>&1 || (tail -20 build/log/scpa_standin.log; exit 1)
+
+# The extracted array and its measurements (outside CI)
+extract-array: build/gds/scpa_array.gds
+	@mkdir -p build/extracted
+	signoff extract signoff/scpa.toml scpa_array --to build/extracted
+
+rails: extract-array
+	tclsh eldtrim/eldtrim.tcl rails
+
+weights: extract-array
+	tclsh eldtrim/eldtrim.tcl weights
+
+array-study: extract-array
+	tclsh eldtrim/eldtrim.tcl study-ratio --array build/extracted/scpa_array.spice --output doc/array_study.md
+
+array-cost: extract-array
+	tclsh eldtrim/eldtrim.tcl array-cost
+
+# Warm start of later runs on the schematic block (outside CI)
+warm-start: size
+	tclsh eldtrim/eldtrim.tcl warm-start

@@ -179,7 +179,16 @@ Each fault entry of `signoff/scpa.toml` plants a patch from `tests/faults/` in a
 | msb_cap_scale | phase A's thermometer unit capacitors scaled by exactly 1.2 in the schematic (the unit's side solved for 1.2 times its area and fringe capacitance) | hd3 | -38.8, -38.9, -39.1 after calibration (codes 86, 85, 86) |
 | phase_50_no_recal | the nominal phase code set to 71 (49.9 degrees), the rf bench held there without calibrating | hd3 | -29.8, -30.2, -29.2 |
 
-Both are caught. With one phase's thermometer weight at 1.2 the phases can no longer cancel by phase alone, so HD3 sits near -39 dBc whatever the code. The design review had expected -41.2 dBc at tt from a bare prototype array, a miss; on the block it fails the row. The layout half of msb_cap_scale and the same patch against the dnl row follow with the array layout and the linearity bench.
+Both are caught. With one phase's thermometer weight at 1.2 the phases can no longer cancel by phase alone, so HD3 sits near -39 dBc whatever the code. The design review had expected -41.2 dBc at tt from a bare prototype array, a miss; on the block it fails the row. The layout half of msb_cap_scale and the same patch against the dnl row follow with the whole block and the linearity bench.
+
+Two more entries plant a patch in the array's generator, and their build (`make -B build/gds/scpa_array.gds`) draws the array again in the copy:
+
+| fault | planted | must fail |
+|---|---|---|
+| cap_short | one active unit (T0's at column 0, row 8) with its bottom plate tied up to its top plate by a Metal5 tab and a TopVia1 under its arm | lvs of scpa_array |
+| metal_spacing | T10's bottom-plate track in column 5 moved 0.16 um toward the vss track beside it, 0.14 um of Metal4 against the 0.21 um rule | drc of scpa_array |
+
+Both are caught in the `.ci/run` of 2026-12-20 at 12:57 on a clean clone (faults 4 of 4). A dummy has both plates on vss, so cap_short shorts an active unit.
 
 ## Carry bench
 
@@ -260,7 +269,7 @@ Each unit's top plate runs on a TopMetal1 line through its row, and two TopMetal
 
 `make build` runs the placement check (`tclsh eldtrim/eldtrim.tcl placement`) before it draws the array. The check fails unless every cell's centroid lies within a quarter pitch of the grid's centre, the 1-unit cell takes one of the four places around it and the free place's column has a vss track, and it prints the INL and DNL that a linear capacitance gradient of 1 % from edge to edge (corner to corner along a diagonal) gives from the weights alone. On the committed map every cell's centroid lies on the centre and the 1-unit cell 0.71 pitch from it, and the gradient gives at most 0.00031 LSB of INL and DNL, from the 1-unit cell alone (0 along the diagonal that it sits on). `tests/placement.test` holds the check to a map just past the bound, maps with the worse cell first and last, a hand calculation of the gradient figure and missing, short and garbled maps.
 
-scpa_array is 194.1 x 165.4 um (32,102 um2). It passes drc, lvs and pex (parasitics rc) in `signoff run`, and `.ci/run` prints its extracted elements next to the slice's. At this commit `signoff extract signoff/scpa.toml scpa_array` writes 236 transistors, 324 cap_cmim, 3,307 wire resistors and 3,641 wire capacitors, or 13.0 wire resistors a unit against the aim of 4 (at most 5), so the aim is not met:
+scpa_array is 194.1 x 165.4 um (32,102 um2). It passes drc, lvs and pex (parasitics rc) in `signoff run`, and `.ci/run` prints its extracted elements next to the slice's. At this commit `signoff extract signoff/scpa.toml scpa_array` writes 236 transistors, 324 cap_cmim, 3,307 to 3,311 wire resistors (repeated extractions differ by a few) and 3,641 wire capacitors, or 13.0 wire resistors a unit against the aim of 4 (at most 5), so the aim is not met. By net, in the extraction of 12:59:
 
 | part | wire resistors | a unit |
 |---|---|---|
