@@ -406,7 +406,7 @@ These findings come from "Design review of the plan" (Review of the layout plan)
 Array floorplan
 ---------------
 
-The array's floorplan (``doc/array_floorplan.md``, the map ``layout/scpa_array.plan``) went to a fresh reviewer before the generator was written, with only the specification, the plan and the map. The reviewer worked in a stand-in of its own in Magic (plates, MIMs, TopMetal1 lines, the two TopMetal2 straps, the 64 tracks and the free place, extracted with coupling capacitance, and a version with Via4 taps through resistance extraction), which was not kept in the project, so the figures in the first two columns are the review's. Its five findings, and what was done about each, are these.
+The array's floorplan (``doc/array_floorplan.md``, the map ``layout/scpa_array.plan``) went to a fresh reviewer before the generator was written, with only the specification, the plan and the map. The generator's first version was written while the review ran, and the fixes below were made to it before the array was signed off. The reviewer worked in a stand-in of its own in Magic (plates, MIMs, TopMetal1 lines, the two TopMetal2 straps, the 64 tracks and the free place, extracted with coupling capacitance, and a version with Via4 taps through resistance extraction), which was not kept in the project, so the figures in the first two columns are the review's. Its five findings, and what was done about each, are these.
 
 .. list-table::
    :header-rows: 1
