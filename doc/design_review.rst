@@ -422,11 +422,11 @@ The array's floorplan (``doc/array_floorplan.md``, the map ``layout/scpa_array.p
      - The extracted array's weight run at every corner (not built yet, ``release1:cell:array``).
    * - The rows are longer than the array (the top row runs from -25.5 to 119.1 um) and were fed from the left only, through straps 7.5 um wide, so the shared path read 0.26 to 0.28 ohm a rail to the farthest switch, and each switch's via stack, two rows of Via1 in a 0.8 um rail, about 5 to 11 ohm, 3 % of a 16-unit cell's on-resistance.
      - blocks the rails' 0.15 ohm share; about +0.3 LSB of carry INL at slow_hot
-     - Each row strap now reaches 7.5 um over the channel (vdd_pa) or past the row (vss), 15 um wide, the verticals on the left are 20 um wide, and each switch's via array runs 8 um (vdd_pa) or the cell's width (vss). A second feed on the right was not drawn, because the right side is kept for the top plate's way to the block's axis.
+     - Each row is now fed from both ends, by TopMetal2 straps 20 um wide at the left and the right of the rows, the row straps are about 20 um wide (vdd_pa's reaches over the channel and the ring, vss's past the row), each switch's rail is widened by 1.6 um of Metal1 outside the cell under a via array of several rows of cuts, 8 um long (vdd_pa) or the cell's width (vss), and the top plate leaves on TopMetal1 under the right-hand straps.
      - The DC solve of the extracted array's rails, to each switch's via array and to its Metal1 rail, and the ratio study on the extracted array, which holds each switch's via array in its on-resistance (not built yet, ``release1:cell:array``).
    * - Resistance extraction of the grid alone gave 2.67 wire resistors a unit (two a Via4 tap, two a ring dummy), which leaves little of the aim of 4 a unit for 19 switch cells, 38 rail stacks, buses, LO and data.
      - the CI budget
-     - None that meets the aim. The array extracts to 13.0 wire resistors a unit (3,307, ``signoff extract`` at this commit), of which the switch cells hold 5.3 a unit when each is extracted on its own, because every finger's contacts are nodes of its rails. Joining each switch's rails only through its own via arrays took 490 resistors off. The cost of an extracted transient decides whether the switch cells must be redrawn.
+     - None that meets the aim. The array extracts to 13.0 wire resistors a unit (3,307, ``signoff extract`` of 2026-12-20 12:59) and, after the rail changes of the next row, 13.5 (3,450, extraction of 13:13), of which the switch cells hold 5.3 a unit when each is extracted on its own, because every finger's contacts are nodes of its rails. Joining each switch's rails only through its own via arrays, without bridges to the next switch, took 490 resistors off (3,733 to 3,243, before the shields). The cost of an extracted transient decides whether the switch cells must be redrawn.
      - ``.ci/run`` prints the extracted counts on every run; the timed transient of the extracted array is not built yet (``release1:cell:array``).
    * - The lo bus ran 0.3 um from a data track, with about half of its capacitance to the data lines, 110 to 150 fF a line in all against the sizing's 100 fF, and a data line coupled to the LO could glitch an off cell's NAND input, which no bench sees because its data sources are ideal.
      - the LO current goal; a hidden risk of the data lines

@@ -37,7 +37,7 @@ namespace eval ::scpa_array {
     # Rail straps: TopMetal2 width over a row, how far the inner one reaches
     # over the channel and the outer one past the row, and the verticals, um
     variable strap 7.5
-    variable overhang 7.5
+    variable overhang 12.5
     variable vertical 20.0
     variable wide_space 5.0
 
@@ -107,22 +107,28 @@ proc ::scpa_array::label_row {row name layer index x1 depth1 x2 depth2} {
     }
 }
 
-# Join a Metal1 rail to TopMetal2 through one via array
-# The rail lies at the row's inner edge or at its outer depth. The TopVia1
-# area is 0.62 um deep with TopMetal1 0.32 um around it, and the TopVia2
-# area is 1.9 um square in TopMetal1 and TopMetal2, so both reach past the
-# rail on its far side.
-proc ::scpa_array::rail_stack {row x1 x2 where} {
+# Join a switch's Metal1 rail to TopMetal2 through one via array
+# The rail lies at the row's inner edge or at its outer depth, and is
+# widened by 1.6 um of Metal1 outside the cell, so that the array has rows of
+# cuts and the rail spreads the current along the cell. At the inner edge the
+# lower vias stay clear of the channel's tracks and buses. The TopVia1 area
+# has TopMetal1 0.32 um around it, and the TopVia2 area is at least 1.9 um
+# deep in TopMetal1 and TopMetal2.
+proc ::scpa_array::rail_stack {row x0 width x1 x2 where} {
     set depth [dict get $row depth]
     if {$where eq "inner"} {
-        via_row $row $x1 0.15 $x2 0.65 1 5
-        paint_row $row via5 $x1 0.09 $x2 0.71
-        set upper [list -0.23 1.67]
+        paint_row $row m1 [expr {$x0 + 0.3}] -1.6 [expr {$x0 + $width - 0.3}] 0.4
+        set vias {-0.25 0.65}
+        set cut {-0.2 0.6}
+        set upper {-0.52 1.38}
     } else {
-        via_row $row $x1 [expr {$depth - 0.65}] $x2 [expr {$depth - 0.15}] 1 5
-        paint_row $row via5 $x1 [expr {$depth - 0.71}] $x2 [expr {$depth - 0.09}]
-        set upper [list [expr {$depth - 1.67}] [expr {$depth + 0.23}]]
+        paint_row $row m1 [expr {$x0 + 0.3}] [expr {$depth - 0.4}] [expr {$x0 + $width - 0.3}] [expr {$depth + 1.6}]
+        set vias [list [expr {$depth - 0.65}] [expr {$depth + 1.45}]]
+        set cut [list [expr {$depth - 0.6}] [expr {$depth + 1.4}]]
+        set upper [list [expr {$depth - 0.92}] [expr {$depth + 1.72}]]
     }
+    via_row $row $x1 [lindex $vias 0] $x2 [lindex $vias 1] 1 5
+    paint_row $row via5 $x1 [lindex $cut 0] $x2 [lindex $cut 1]
     lassign $upper depth1 depth2
     foreach layer {m6 via6 m7} {
         paint_row $row $layer [expr {$x1 - 0.32}] $depth1 [expr {$x2 + 0.32}] $depth2
@@ -337,8 +343,8 @@ proc ::scpa_array::draw {plan geometry unit} {
 
             # Join the rails to the straps
             lassign $inner_stack stack1 stack2
-            rail_stack $row [expr {$x0 + $stack1}] [expr {$x0 + $stack2}] inner
-            rail_stack $row [expr {$x0 + $stack_margin}] [expr {$x0 + $width - $stack_margin}] outer
+            rail_stack $row $x0 $width [expr {$x0 + $stack1}] [expr {$x0 + $stack2}] inner
+            rail_stack $row $x0 $width [expr {$x0 + $stack_margin}] [expr {$x0 + $width - $stack_margin}] outer
             via_row $row [expr {$x0 + $stack1}] 1.3 [expr {$x0 + $stack2}] 1.9 2 3
         }
     }
@@ -351,14 +357,25 @@ proc ::scpa_array::draw {plan geometry unit} {
     set vss_x [list [expr {[lindex $pa_x 0] - $wide_space - $vertical}] [expr {[lindex $pa_x 0] - $wide_space}]]
     set edge [expr {[lindex $vss_x 0] - 1.0}]
 
+    # Right side: the same verticals mirrored, so that each row is fed from both ends
+    set far [expr {max($side_length, [dict get $rows bottom right], [dict get $rows top right])}]
+    set pa_right [list [expr {$far + 2.0}] [expr {$far + 2.0 + $vertical}]]
+    set vss_right [list [expr {[lindex $pa_right 1] + $wide_space}] [expr {[lindex $pa_right 1] + $wide_space + $vertical}]]
+
     set index 0
     dict for {side row} $rows {
         set depth [dict get $row depth]
         set right [dict get $row right]
 
-        # TopMetal2 straps: vdd_pa at the inner edge, vss at the outer
-        paint_row $row m7 [lindex $pa_x 0] [expr {-$overhang}] $right $strap
-        paint_row $row m7 [lindex $vss_x 0] [expr {$depth - $strap}] $right [expr {$depth + $overhang}]
+        # TopMetal2 straps: vdd_pa at the inner edge over the channel and the
+        # ring, 2 um short of the top plate's straps, vss at the outer edge
+        if {$side eq "bottom"} {
+            set reach [expr {[dict get $row inner] - ($grid_low - 2.0)}]
+        } else {
+            set reach [expr {($grid_high + 2.0) - [dict get $row inner]}]
+        }
+        paint_row $row m7 [lindex $pa_x 0] $reach [lindex $pa_right 1] $strap
+        paint_row $row m7 [lindex $vss_x 0] [expr {$depth - $strap}] [lindex $vss_right 1] [expr {$depth + $overhang}]
 
         # vdd strap on Metal3 over the rail, out to the vdd line
         paint_row $row m3 [lindex $vdd_x 0] 1.2 $right 2.0
@@ -420,8 +437,11 @@ proc ::scpa_array::draw {plan geometry unit} {
     lassign $vss_x vss1 vss2
     lassign $vdd_x vdd1 vdd2
     lassign $lo_x lo1 lo2
-    paint_box m7 $pa1 [expr {$inner_bottom - $strap}] $pa2 [expr {$inner_top + $strap}]
-    paint_box m7 $vss1 [expr {$inner_bottom - $bottom_depth - $overhang}] $vss2 [expr {$inner_top + $top_depth + $overhang}]
+    foreach {pa vss} [list $pa_x $vss_x $pa_right $vss_right] {
+        paint_box m7 [lindex $pa 0] [expr {$inner_bottom - $strap}] [lindex $pa 1] [expr {$inner_top + $strap}]
+        paint_box m7 [lindex $vss 0] [expr {$inner_bottom - $bottom_depth - $overhang}] [lindex $vss 1] \
+            [expr {$inner_top + $top_depth + $overhang}]
+    }
     paint_box m4 $vdd1 [expr {$inner_bottom - 2.0}] $vdd2 [expr {$inner_top + 2.0}]
     paint_box m2 $lo1 [expr {$inner_bottom - $lo_depth - 0.3}] $lo2 [expr {$inner_top + $lo_depth + 0.3}]
 
@@ -443,17 +463,29 @@ proc ::scpa_array::draw {plan geometry unit} {
         }
     }
 
-    # Label the ports
+    # Take the top plate out to the right, over a row gap across the ring and
+    # on TopMetal1 under the right verticals
     set strap_x [lindex $top_straps end]
+    set gap_y [expr {($active / 2 + 1) * $pitch}]
+    set ring_edge [expr {$side_length + 1.64}]
+    set exit [expr {[lindex $vss_right 1] + 5.0}]
+    paint_box m7 [expr {$strap_x - 1.0}] [expr {$gap_y - 1.0}] [expr {$ring_edge + 2.0}] [expr {$gap_y + 1.0}]
+    paint_box m6 $ring_edge [expr {$gap_y - 1.0}] [expr {$ring_edge + 2.0}] [expr {$gap_y + 1.0}]
+    paint_box via6 [expr {$ring_edge + 0.05}] [expr {$gap_y - 0.95}] [expr {$ring_edge + 1.95}] [expr {$gap_y + 0.95}]
+    paint_box m6 [expr {$ring_edge + 2.0}] [expr {$gap_y - 5.0}] $exit [expr {$gap_y + 5.0}]
+    paint_box m7 [expr {$exit - 3.0}] [expr {$gap_y - 5.0}] $exit [expr {$gap_y + 5.0}]
+    paint_box via6 [expr {$exit - 3.0}] [expr {$gap_y - 4.5}] $exit [expr {$gap_y + 4.5}]
+
+    # Label the ports
     set half [expr {$side_length / 2.0}]
     port_label lo m2 1 $lo1 [expr {$half - 1.0}] $lo2 [expr {$half + 1.0}]
-    port_label top m7 21 [expr {$strap_x - 1.0}] [expr {$half - 1.0}] [expr {$strap_x + 1.0}] [expr {$half + 1.0}]
+    port_label top m7 21 [expr {$exit - 3.0}] [expr {$gap_y - 5.0}] $exit [expr {$gap_y + 5.0}]
     port_label vdd m4 22 $vdd1 [expr {$half - 1.0}] $vdd2 [expr {$half + 1.0}]
     port_label vdd_pa m7 23 $pa1 [expr {$half - 1.0}] $pa2 [expr {$half + 1.0}]
     port_label vss m7 24 $vss1 [expr {$half - 1.0}] $vss2 [expr {$half + 1.0}]
 
     # Fix the outline
-    set right [expr {max($side_length, [dict get $bottom right], [dict get $top right])}]
+    set right $exit
     set low [expr {$inner_bottom - $bottom_depth - $overhang}]
     set high [expr {$inner_top + $top_depth + $overhang}]
     box values ${edge}um ${low}um ${right}um ${high}um

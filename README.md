@@ -260,25 +260,25 @@ Each unit's top plate runs on a TopMetal1 line through its row, and two TopMetal
 
 | net | drawn as |
 |---|---|
-| vdd_pa | each switch's Metal1 rail joined by one via array to a TopMetal2 strap 15 um wide along the row's inner edge, and both rows joined by a TopMetal2 strap 20 um wide on the left, which holds the port |
-| vss | as vdd_pa along the row's outer edge, both rows joined by a TopMetal2 strap further left, and the ring's rail tied to it through a TopMetal1 stub |
+| vdd_pa | each switch's Metal1 rail, widened outside the cell, joined by one via array to a TopMetal2 strap about 20 um wide along the row's inner edge, and both rows joined by a TopMetal2 strap 20 um wide at each end, so that each row is fed from both ends; the left one holds the port |
+| vss | as vdd_pa along the row's outer edge, the straps 5 um further out, and the ring's rail tied to the left one through a TopMetal1 stub |
 | vdd | each switch's Metal2 rail joined to a Metal3 strap, both rows joined by a Metal4 line on the left |
 | lo | a Metal3 bus a row, 1 um from the nearest data track, both joined by a Metal2 line on the left |
 | th[i], bin[i] | from each switch's gap a Metal3 track of its own to the left edge |
-| top | the right-hand TopMetal2 strap |
+| top | the right-hand TopMetal2 strap, taken out over a row gap and on TopMetal1 under the right-hand rail straps to the array's right edge |
 
 `make build` runs the placement check (`tclsh eldtrim/eldtrim.tcl placement`) before it draws the array. The check fails unless every cell's centroid lies within a quarter pitch of the grid's centre, the 1-unit cell takes one of the four places around it and the free place's column has a vss track, and it prints the INL and DNL that a linear capacitance gradient of 1 % from edge to edge (corner to corner along a diagonal) gives from the weights alone. On the committed map every cell's centroid lies on the centre and the 1-unit cell 0.71 pitch from it, and the gradient gives at most 0.00031 LSB of INL and DNL, from the 1-unit cell alone (0 along the diagonal that it sits on). `tests/placement.test` holds the check to a map just past the bound, maps with the worse cell first and last, a hand calculation of the gradient figure and missing, short and garbled maps.
 
-scpa_array is 194.1 x 165.4 um (32,102 um2). It passes drc, lvs and pex (parasitics rc) in `signoff run`, and `.ci/run` prints its extracted elements next to the slice's. At this commit `signoff extract signoff/scpa.toml scpa_array` writes 236 transistors, 324 cap_cmim, 3,307 to 3,311 wire resistors (repeated extractions differ by a few) and 3,641 wire capacitors, or 13.0 wire resistors a unit against the aim of 4 (at most 5), so the aim is not met. By net, in the extraction of 12:59:
+scpa_array is 246.1 x 175.4 um (43,165 um2). It passes drc, lvs and pex (parasitics rc) in `signoff run`, and `.ci/run` prints its extracted elements next to the slice's. `signoff extract signoff/scpa.toml scpa_array` of 2026-12-20 at 13:13 writes 236 transistors, 324 cap_cmim, 3,450 wire resistors and 3,640 wire capacitors (repeated extractions differ by a few resistors), or 13.5 wire resistors a unit against the aim of 4 (at most 5), so the aim is not met. By net:
 
 | part | wire resistors | a unit |
 |---|---|---|
-| vss (switch rails, ring dummies, shields, vss tracks, straps) | 1,227 | 4.81 |
+| vss (switch rails, ring dummies, shields, vss tracks, straps) | 1,363 | 5.35 |
 | bottom plates (tabs, tracks, buses, switch outputs) | 697 | 2.73 |
 | switch cells' inner nets | 374 | 1.47 |
-| top plate | 351 | 1.38 |
+| top plate | 355 | 1.39 |
 | vdd | 338 | 1.33 |
-| vdd_pa | 180 | 0.71 |
+| vdd_pa | 183 | 0.72 |
 | lo and data | 140 | 0.55 |
 
 The 19 switch cells alone extract to 1,359 wire resistors when each is extracted on its own (74 for scpa_switch_k16, 60 to 66 for the binary ones), 5.3 a unit, because every finger's contacts are nodes of their rails, so the aim cannot be met with these switch cells. Joining each switch's rails only through its own via arrays, rather than also through Metal1 and Metal2 bridges to the next switch, took 490 resistors off. `signoff/pending` keeps the figure under the array until an extracted transient of the array is timed, which decides whether the switch cells must be redrawn.

@@ -24,7 +24,7 @@ The placement check fails unless every cell's centroid lies within a quarter pit
 
 ## Unit and top plate
 
-A unit is the cap_cmim of the sizing table with its Metal5 bottom plate (2.90 um square) and a TopMetal1 pad with one arm on each side, running from edge to edge of the place. The arms of a row join into one TopMetal1 line of 16 units. Two TopMetal2 straps, on the boundary between columns 0 and 1 and between columns 14 and 15, join the 16 lines with a TopVia2 each, over the gap between plates. There is no vertical TopMetal1, so nothing of the top plate passes over the gap between two rows. The top port is on the right-hand strap, which faces the block's vertical axis.
+A unit is the cap_cmim of the sizing table with its Metal5 bottom plate (2.90 um square) and a TopMetal1 pad with one arm on each side, running from edge to edge of the place. The arms of a row join into one TopMetal1 line of 16 units. Two TopMetal2 straps, on the boundary between columns 0 and 1 and between columns 14 and 15, join the 16 lines with a TopVia2 each, over the gap between plates. There is no vertical TopMetal1, so nothing of the top plate passes over the gap between two rows. The right-hand strap, which faces the block's vertical axis, takes the top plate out over a row gap across the ring on TopMetal2, and then on TopMetal1, 10 um wide, under the right-hand rail straps to the top port at the array's right edge.
 
 ## Bottom plates
 
@@ -42,8 +42,8 @@ The switch cells stand in one row on each side, on places of three pitches (14.7
 
 | net | in a row | joined |
 |---|---|---|
-| vdd_pa | each switch's Metal1 rail meets a TopMetal2 strap through one via array 8 um long; the strap reaches from 7.5 um into the row to 7.5 um over the channel | a TopMetal2 strap 20 um wide left of both rows, which holds the port |
-| vss | as vdd_pa along the row's outer edge, through a via array along the switch's whole width, the strap reaching 7.5 um past the row | a TopMetal2 strap 20 um wide, 5 um further left; the ring joins it through a TopMetal1 stub from a left ring dummy |
+| vdd_pa | each switch's Metal1 rail, widened by 1.6 um of Metal1 outside the cell, meets a TopMetal2 strap through one via array 8 um long; the strap, about 20 um wide, reaches from 7.5 um into the row over the channel and the ring to 2 um short of the top plate's straps | a TopMetal2 strap 20 um wide at each end of the rows, so that each row is fed from both ends; the left one holds the port |
+| vss | as vdd_pa along the row's outer edge, through a via array along the switch's whole width, the strap 20 um wide reaching 12.5 um past the row | a TopMetal2 strap 20 um wide at each end, 5 um further out than vdd_pa's; the ring joins the left one through a TopMetal1 stub from a left ring dummy |
 | vdd | each switch's Metal2 rail meets a Metal3 strap through one via array | a Metal4 line left of both rows |
 | lo | a Metal3 bus a row, 1 um from the nearest data track | a Metal2 line left of both rows |
 | th[i], bin[i] | each cell's data line turns outward in Metal2 in its gap to a Metal3 track of its own in the row | the tracks end at the array's left edge, where they are labelled |
