@@ -382,10 +382,10 @@ These findings come from "Design review of the plan" (Review of the layout plan)
      - Severity
      - Fix
      - Covered by
-   * - Per-cell weight bounds pass arrays that fail the rows: thermometer cells ramping from 16.2 to 15.8 units give INL +1.4 LSB at codes 112 to 127, because one array cell serves four times.
+   * - Per-cell weight bounds pass arrays that fail the rows: thermometer cells ramping from 16.2 to 15.8 units give INL +0.8 LSB at codes 112 to 127 from the weights alone, and +1.4 LSB with the carry bow, because one array cell serves four times.
      - blocks dnl, inl, dnl_carry and the mismatch rows
      - The array is gated on INL at most 0.4 LSB and DNL at most 0.3 LSB from its extracted weights over all 255 transitions.
-     - ``eldtrim/placement.tcl`` computes INL and DNL over all 255 transitions from cell weights (placement-3.4 to 3.9 hold it to hand calculations). The run on the extracted array's weights, with the review's ramp as a case that must fail, is not built yet (``release1:cell:array``).
+     - ``eldtrim weights`` (``make weights``) measures each cell's weight on the extracted array with the LO static at tt, slow_hot and fast_cold, and fails above 0.4 LSB of INL or 0.3 LSB of DNL over all 255 transitions. Its run of 2026-12-20 13:23 on the extraction of 13:23 reads a worst INL of +0.373 LSB at code 71 and a worst DNL of -0.133 LSB at code 8, both at fast_cold, and passes. ``tests/weights.test`` holds the review's ramp as a case that must fail (weights-3.1, +0.80 LSB at codes 112 to 127), with cases just past and just inside each limit.
    * - The layout half of msb_cap_scale, planted in the one array generator, scales all four arrays and cancels out, and scaling only phase A's schematic fails LVS instead of hd3.
      - the planted-MSB proof on the extracted block
      - The generators let phase A's arrays be drawn from a unit cell of their own, and the patch scales only those units in layout and schematic.
@@ -419,7 +419,7 @@ The array's floorplan (``doc/array_floorplan.md``, the map ``layout/scpa_array.p
    * - The tracks couple to the top plate through the gaps between rows, by an amount that follows the number of tracks a cell has and not its units: a full-height track took 0.57 fF in an outer slot and 0.25 fF in an inner one. The thermometer cells gained 8.6 % of parasitic weight, T13 with four tracks 10.3 %, B0 and B1 12.6 %. From these weights alone INL read -0.38 LSB at code 200 and DNL -0.27 LSB at 15 to 16, and -0.43 and -0.30 LSB with the high capacitance corner, against the array's gate of 0.4 and 0.3 LSB. With vss shields over the tracks the stand-in read -0.20 and +0.17 LSB.
      - blocks the array's weight gate, and through it dnl, inl and the mismatch rows
      - Every gap between two rows of plates holds a vss shield on Metal5 across the whole grid, and each unit reaches its track through a tab of its own into the gap below it, so that every unit brings the same piece of bottom plate into the gap. T13 keeps its four tracks and the binary cells their slots, because the shields leave the tracks little to see.
-     - The extracted array's weight run at every corner (not built yet, ``release1:cell:array``).
+     - ``eldtrim weights``, run of 2026-12-20 13:23: every thermometer cell carries 5.68 fF of wiring to the top plate but T1, T2, T3 and T13, which carry 6.27 to 6.54 fF (0.07 to 0.14 units over 16), and B0 and B1 carry 0.48 fF a unit against 0.36. The weights alone give INL of +0.340, +0.313 and +0.373 LSB (code 71) and DNL of -0.121, -0.112 and -0.133 LSB (code 8) at tt, slow_hot and fast_cold, inside the 0.4 and 0.3 LSB gate with 0.027 LSB of INL to spare at fast_cold, where the unit is smallest against the fixed wiring.
    * - The rows are longer than the array (the top row runs from -25.5 to 119.1 um) and were fed from the left only, through straps 7.5 um wide, so the shared path read 0.26 to 0.28 ohm a rail to the farthest switch, and each switch's via stack, two rows of Via1 in a 0.8 um rail, about 5 to 11 ohm, 3 % of a 16-unit cell's on-resistance.
      - blocks the rails' 0.15 ohm share; about +0.3 LSB of carry INL at slow_hot
      - Each row is now fed from both ends, by TopMetal2 straps 20 um wide at the left and the right of the rows, the row straps are about 20 um wide (vdd_pa's reaches over the channel and the ring, vss's past the row), each switch's rail is widened by 1.6 um of Metal1 outside the cell under a via array of several rows of cuts, 8 um long (vdd_pa) or the cell's width (vss), and the top plate leaves on TopMetal1 under the right-hand straps.
