@@ -140,6 +140,18 @@ proc ::layout::write_cell {cell mag_folder gds_folder} {
     fix_gds_dates $gds
 }
 
+# Place a cell of width x height um with its outline's lower-left corner at x y
+# The child point is the corner that the orientation moves to the lower left.
+proc ::layout::place {cell name orientation x y width height} {
+    set corner [dict get [dict create 0 {0 0} h [list $width 0] v [list 0 $height] \
+        90 [list $width 0] 270 [list 0 $height]] $orientation]
+    lassign $corner child_x child_y
+    box values 0 0 0 0
+    getcell $cell $orientation child ${child_x}um ${child_y}um parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
 # Return the layer and rectangle (um) of a port label in a cell
 proc ::layout::port_shape {cell name} {
     load $cell

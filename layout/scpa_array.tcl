@@ -10,7 +10,7 @@ lappend auto_path eldtrim
 package require eldtrim::placement
 
 namespace eval ::scpa_array {
-    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack ::layout::port_shape ::layout::outline
+    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack ::layout::port_shape ::layout::outline ::layout::place
 
     # Bottom-plate tracks: left edges in a place and width, um
     variable slots {1.21 1.91 2.61 3.31}
@@ -63,17 +63,6 @@ proc ::scpa_array::port_of {owner} {
     }
     regexp {^B(\d+)$} $owner -> index
     return "bin\[$index\]"
-}
-
-# Place a cell with its outline's lower-left corner at x y
-proc ::scpa_array::place {cell name orientation x y width height} {
-    set corner [dict get [dict create 0 {0 0} h [list $width 0] v [list 0 $height] \
-        90 [list $width 0] 270 [list 0 $height]] $orientation]
-    lassign $corner child_x child_y
-    box values 0 0 0 0
-    getcell $cell $orientation child ${child_x}um ${child_y}um parent ${x}um ${y}um
-    identify $name
-    select clear
 }
 
 # Paint a rectangle given in a row's depth below its inner edge

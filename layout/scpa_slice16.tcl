@@ -7,7 +7,7 @@ if {![info exists ::env(CELL)] || $::env(CELL) ne "scpa_slice16"} {
 source layout/scpa_unit.tcl
 
 namespace eval ::scpa_slice {
-    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack ::layout::port_shape ::layout::outline
+    namespace import ::layout::paint_box ::layout::port_label ::layout::via_stack ::layout::port_shape ::layout::outline ::layout::place
 
     variable switch_cell scpa_switch_k16
     variable columns 4
@@ -15,18 +15,6 @@ namespace eval ::scpa_slice {
     variable bus_height 2.0
     variable drop_width 1.0
     variable ports {lo d bp top vdd vdd_pa vss}
-}
-
-# Place a square cell with its outline's lower-left corner at x y
-# The child point is the corner that the orientation moves to the lower left.
-proc ::scpa_slice::place {cell name orientation x y size} {
-    set corner [dict get {0 {0 0} h {1 0} 90 {1 0}} $orientation]
-    set child_x [expr {[lindex $corner 0] * $size}]
-    set child_y [expr {[lindex $corner 1] * $size}]
-    box values 0 0 0 0
-    getcell $cell $orientation child ${child_x}um ${child_y}um parent ${x}um ${y}um
-    identify $name
-    select clear
 }
 
 # Draw the switch, the array and their wiring into the edit cell
@@ -76,18 +64,18 @@ proc ::scpa_slice::draw {geometry} {
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$array_y + $row * $pitch}]
         for {set column 1} {$column <= $columns} {incr column} {
-            place scpa_unit XU[incr unit] 0 [expr {$array_x + $column * $pitch}] $y $pitch
+            place scpa_unit XU[incr unit] 0 [expr {$array_x + $column * $pitch}] $y $pitch $pitch
         }
     }
     set dummy 0
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$array_y + $row * $pitch}]
-        place scpa_unit_dummy XD[incr dummy] 0 $array_x $y $pitch
-        place scpa_unit_dummy XD[incr dummy] h [expr {$array_x + ($columns + 1) * $pitch}] $y $pitch
+        place scpa_unit_dummy XD[incr dummy] 0 $array_x $y $pitch $pitch
+        place scpa_unit_dummy XD[incr dummy] h [expr {$array_x + ($columns + 1) * $pitch}] $y $pitch $pitch
     }
     set top_y [expr {$array_y + $rows * $pitch}]
     for {set column 1} {$column <= $columns} {incr column} {
-        place scpa_unit_dummy XD[incr dummy] 90 [expr {$array_x + $column * $pitch}] $top_y $pitch
+        place scpa_unit_dummy XD[incr dummy] 90 [expr {$array_x + $column * $pitch}] $top_y $pitch $pitch
     }
 
     # Close the dummy rails round the empty top corners
