@@ -283,6 +283,47 @@ scpa_array is 246.1 x 175.4 um (43,165 um2). It passes drc, lvs and pex (parasit
 
 The 19 switch cells alone extract to 1,359 wire resistors when each is extracted on its own (74 for scpa_switch_k16, 60 to 66 for the binary ones), 5.3 a unit, because every finger's contacts are nodes of their rails, so the aim cannot be met with these switch cells. Joining each switch's rails only through its own via arrays, rather than also through Metal1 and Metal2 bridges to the next switch, took 490 resistors off. `signoff/pending` keeps the figure under the array until an extracted transient of the array is timed, which decides whether the switch cells must be redrawn.
 
+## Extracted array
+
+The commands below measure the array on the netlist that `make extract-array` writes (`signoff extract signoff/scpa.toml scpa_array`, into `build/extracted/`), outside CI. Each has its own tests in `tests/`, which run in CI on small hand-made inputs.
+
+### Rails
+
+`tclsh eldtrim/eldtrim.tcl rails` (`make rails`) solves the DC drop on the extracted array's vdd_pa and vss wires, with each switch drawing its share of the full-code current (2.335 mA, a quarter of the schematic block's vdd_pa) out of vdd_pa and into vss at its switch-stage terminals, and the ports held. It prints three figures a cell and rail:
+
+| figure | definition |
+|---|---|
+| rail | the drop where the cell meets the shared rail, over the array's current: the other cells' currents through their transfer resistances to this cell, plus the cell's own current through the largest of them |
+| own | the cell's own wiring from that point to its transistors (Metal1 source strips and contacts inside the switch cell), in ohm |
+| full | the drop at the switch terminal itself, over the array's current |
+
+The rail figure is gated at 0.15 ohm, the array's share of the 0.226 ohm a rail that the ratio study put in series with the whole array. The own wiring carries only the cell's current and is part of its on-resistance, which the ratio study on the extracted array carries. A strap check compares the drop along the bottom row's TopMetal2 strap (1 A in at T0 and out at T8, read between T1 and T7) with the kit's 11 mohm/sq over the drawn widths and lengths, with the current's way round through the verticals and the top row by hand. The run of 2026-12-20 at 13:22 on the extraction of 13:13:
+
+| rail | worst cell | rail (ohm) | slow_hot estimate (ohm) | full, T0 to T14 (ohm) | own, a thermometer cell (ohm) | strap check, solved over hand |
+|---|---|---|---|---|---|---|
+| vdd_pa | T7 | 0.039 | 0.054 | 0.174 to 0.197 | 2.51 | 1.33 |
+| vss | T7 | 0.060 | 0.082 | 0.194 to 0.222 | 2.58 | 1.61 |
+
+The extraction has no temperature coefficient, so slow_hot scales the tt figure by TopMetal2's 3800 ppm/K (the kit's process specification, section 2.13). Magic gives each stretch of the row straps 1.4 to 1.7 times its sheet resistance, for a reason not found, so the strap check accepts 0.9 to 1.7 times the hand figure, which still fails a solve that halves or doubles the drop. An ngspice operating point of the same wires agreed with the solve within 1.5e-6 at T7 (one run, not kept). The rails passed only after each row was fed from both ends; fed from the left alone they read 0.21 and 0.24 ohm by the full figure at the farthest switch.
+
+### Cell weights
+
+`tclsh eldtrim/eldtrim.tcl weights` (`make weights`) holds the top plate at 0 V, holds lo high (the P array with its LO at the high static level) and steps each data line in turn from low to high and back, every other line low, so the stepped cell moves its bottom plate from vss to vdd_pa while every other cell holds its plate at vss. A cell's weight is the charge on the rising step over its bottom plate's swing. The weights in units (scaled to sum to 255) give INL and DNL over all 255 transitions, gated at 0.4 LSB and 0.3 LSB at every corner, and their sum is held within 0.5 % of 255 units of the kit's cap_cmim at the corner plus the extracted wiring from the top plate to the bottom plates. The run of 2026-12-20 at 13:23 (3 transients, 385 s of CPU):
+
+| figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| T0 to T14 (units) | 15.951 to 16.116 | 15.955 to 16.113 | 15.946 to 16.135 |
+| B0, B1, B2, B3 (units) | 1.022, 2.044, 4.016, 7.961 | 1.020, 2.041, 4.015, 7.964 | 1.024, 2.048, 4.018, 7.957 |
+| INL from the weights (LSB) | +0.340 at code 71 | +0.313 at code 71 | +0.373 at code 71 |
+| DNL from the weights (LSB) | -0.121 at code 8 | -0.112 at code 8 | -0.133 at code 8 |
+| sum of the weights against the hand sum (fF) | 1269.245 / 1269.245 | 1380.264 / 1380.265 | 1158.455 / 1158.455 |
+
+Every thermometer cell carries 5.68 fF of wiring to the top plate but T1, T2, T3 and T13, which carry 6.27 to 6.54 fF, and B0 and B1 carry 0.48 fF a unit against 0.36. Magic's wiring capacitance is the same at every corner while the MIM unit shrinks at fast_cold, which is why fast_cold reads the most INL, 0.027 LSB inside the gate. `tests/weights.test` holds the review's ramp (thermometer cells from 16.2 down to 15.8 units), which must fail at +0.80 LSB.
+
+### Warm start
+
+`tclsh eldtrim/eldtrim.tcl warm-start` (`make warm-start`) studies the first lever of the CI budget on the schematic block: a later run starts from every node voltage of an earlier run at a whole LO period, set by `.ic` without `uic`, with each inductor's current from a source that lets go after 1 ps. `doc/warm_start.rst` holds its table (40 transients, 31.7 core-minutes, 2026-12-20). A neighbouring phase code, the same run again and code 128 from code 127 pass at 3 cycles at every corner within the study's bounds, but larger steps need 4 or 5 cycles, and at slow_hot every warm operating point fell back to gmin stepping at about 0.5 core-minutes, so a 3-cycle later run there cost 0.90 core-minutes against 0.71 for 5 cycles from rest. The benches keep 5 cycles from rest.
+
 ## Slice bench
 
 `benches/slice.sp` holds the top plate at an ideal 0 V and runs scpa_slice16 at 0.9 GHz with the data line high. It measures the bottom-plate edges in the last of 3 LO cycles, the switch's on-resistance in both states from operating points, and the capacitance that the bottom plate drives, from the charge that the top-plate source takes. These figures are for the datasheet and claim no row of the specification. The table gives the extracted slice at each corner, from `signoff run signoff/scpa.toml`.
