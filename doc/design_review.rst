@@ -423,7 +423,7 @@ The array's floorplan (``doc/array_floorplan.md``, the map ``layout/scpa_array.p
    * - The rows are longer than the array (the top row runs from -25.5 to 119.1 um) and were fed from the left only, through straps 7.5 um wide, so the shared path read 0.26 to 0.28 ohm a rail to the farthest switch, and each switch's via stack, two rows of Via1 in a 0.8 um rail, about 5 to 11 ohm, 3 % of a 16-unit cell's on-resistance.
      - blocks the rails' 0.15 ohm share; about +0.3 LSB of carry INL at slow_hot
      - Each row is now fed from both ends, by TopMetal2 straps 20 um wide at the left and the right of the rows, the row straps are about 20 um wide (vdd_pa's reaches over the channel and the ring, vss's past the row), each switch's rail is widened by 1.6 um of Metal1 outside the cell under a via array of several rows of cuts, 8 um long (vdd_pa) or the cell's width (vss), and the top plate leaves on TopMetal1 under the right-hand straps.
-     - The DC solve of the extracted array's rails, to each switch's via array and to its Metal1 rail, and the ratio study on the extracted array, which holds each switch's via array in its on-resistance (not built yet, ``release1:cell:array``).
+     - ``eldtrim rails`` (``make rails``), run of 2026-12-20 13:22 on the extraction of 13:13: 0.039 ohm on vdd_pa and 0.060 ohm on vss at T7 where the switches meet the shared rails (about 0.054 and 0.082 ohm at slow_hot by the metals' temperature coefficient), with each thermometer cell's own wiring inside its switch cell, about 2.5 ohm a rail, printed beside it. Fed from the left alone, with the deeper via arrays, the drop at the farthest switch's terminals read 0.21 and 0.24 ohm. The ratio study on the drawn array (``make array-study``) carries every switch's own wiring in its on-resistance.
    * - Resistance extraction of the grid alone gave 2.67 wire resistors a unit (two a Via4 tap, two a ring dummy), which leaves little of the aim of 4 a unit for 19 switch cells, 38 rail stacks, buses, LO and data.
      - the CI budget
      - None that meets the aim. The array extracts to 13.0 wire resistors a unit (3,307, ``signoff extract`` of 2026-12-20 12:59) and, after the rail changes of the next row, 13.5 (3,450, extraction of 13:13), of which the switch cells hold 5.3 a unit when each is extracted on its own, because every finger's contacts are nodes of its rails. Joining each switch's rails only through its own via arrays, without bridges to the next switch, took 490 resistors off (3,733 to 3,243, before the shields). The cost of an extracted transient decides whether the switch cells must be redrawn.
@@ -438,3 +438,29 @@ The array's floorplan (``doc/array_floorplan.md``, the map ``layout/scpa_array.p
      - The kit's deck passes scpa_array in ``signoff run``. Magic's full rules, run once on the built array (2026-12-20, its script not kept), mark only MIM.e where the TopMetal1 arms leave a MIM, 4 a capacitor, as they do on the signed-off scpa_unit.
 
 The reviewer also found consistent: the cell counts, the track table against the map and the mirrored slots; centroids exact but for B0 and the free place, and 0.0003 LSB from a 1 % gradient; edge and strap effects on the top plate under 0.011 fF a unit, under 0.08 LSB of INL without the tracks; LO and data skew of 2 to 4 ps from near to far, the same in all four arrays by mirroring; bottom-plate resistance differences between cells worth about 0.01 LSB; the metal spacings of tracks, buses, plates and straps; Metal4 stubs that never cross a track; and about 1 mA more supply current in all from the added bottom-plate wiring.
+
+The extracted array measured
+----------------------------
+
+The extracted array was measured by its own commands outside CI (README, Extracted array). These are the cases that the measurements raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The ratio study on the drawn array reads DNL at code 128 of +0.436 LSB at slow_hot (INL -0.289 at 127 and +0.147 at 128), against 0.05 LSB in the schematic study and the dnl_carry row's 0.5, while tt and fast_cold read +0.065 and -0.129. Each cell's bottom plate carries 57 to 113 fF of track and bus capacitance whatever its size, 5.3 fF a unit for a thermometer cell but 11.6 (B3) to 57 fF a unit (B0) for the binary cells, against the 0.83 fF a unit that every chain was sized for.
+     - threatens dnl_carry and dnl on the extracted block
+     - None in this change. The binary chains must be sized for their drawn bottom-plate load, or their tracks and buses shortened, and the cause (the binary cells' edges lagging the thermometer cells') confirmed by a run that steps the binary load alone.
+     - ``make array-study``, run of 2026-12-20 on the extraction of 13:13 (``doc/array_study.md``); held in ``signoff/pending`` under the array.
+   * - One transient of the four extracted arrays costs 19.5 core-minutes in the study's runs (6 cycles, five side by side), about 13 times the CI budget's 1.5 core-minutes a block transient, and the extraction holds 13.5 wire resistors a unit against the aim of 4.
+     - blocks CI within 60 minutes on 2 cores
+     - None in this change: the element count must come down in the layout (the switch cells' finger wiring, 5.3 wire resistors a unit on its own, and the vss net) before the block is assembled.
+     - The study's runs (``make array-study``, 2026-12-20); the command that times the arrays alone and side by side and shorts one class of nets at a time is not finished; held in ``signoff/pending`` under the array.
+   * - The warm start of later runs passes the settling check and the study's bounds at 3 cycles only for small steps (the calibration's move, the same run again, code 128 from 127), and at slow_hot its operating point falls back to gmin stepping, so a 3-cycle later run costs 0.90 core-minutes against 0.71 for 5 cycles from rest.
+     - the CI budget's first lever does not pay
+     - Not adopted: the benches keep 5 cycles from rest, because the lever holds only for some runs and costs more at slow_hot.
+     - ``eldtrim warm-start`` (``doc/warm_start.rst``, 40 transients, 2026-12-20); ``tests/warm.test`` on the state writer and the bounds.

@@ -320,6 +320,24 @@ The extraction has no temperature coefficient, so slow_hot scales the tt figure 
 
 Every thermometer cell carries 5.68 fF of wiring to the top plate but T1, T2, T3 and T13, which carry 6.27 to 6.54 fF, and B0 and B1 carry 0.48 fF a unit against 0.36. Magic's wiring capacitance is the same at every corner while the MIM unit shrinks at fast_cold, which is why fast_cold reads the most INL, 0.027 LSB inside the gate. `tests/weights.test` holds the review's ramp (thermometer cells from 16.2 down to 15.8 units), which must fail at +0.80 LSB.
 
+### Ratio study on the drawn wiring
+
+`tclsh eldtrim/eldtrim.tcl study-ratio --array build/extracted/scpa_array.spice` (`make array-study`) runs the ratio study's four-array bench with the extracted array in place of each behavioural array, at the committed PMOS/NMOS ratio of 4.5, with 0.076 ohm in each of vdd_pa and vss for the block's straps, which are not drawn yet, and no added plate wiring, and writes `doc/array_study.md`. The run of 2026-12-20 (9 transients, 175 core-minutes in 45 minutes, five at a time) on the extraction of 13:13:
+
+| corner | INL 127 / 128 (LSB) | DNL 128 (LSB) | schematic study, INL 127 / 128 (LSB) |
+|---|---|---|---|
+| tt | +0.131 / +0.196 | +0.065 | +0.388 / +0.423 |
+| slow_hot | -0.289 / +0.147 | +0.436 | +0.486 / +0.532 |
+| fast_cold | +0.213 / +0.083 | -0.129 | +0.197 / +0.219 |
+
+INL stays within the sizing target of 0.6 LSB at every corner, so the ratio stands. DNL at slow_hot is 0.436 LSB, against 0.05 in the schematic study and the dnl_carry row's 0.5. Each cell's bottom plate carries the capacitance of its tracks and bus, 57 to 113 fF a cell whatever its size (extraction of 13:13, capacitors from the cell's bottom-plate net to anything but the top plate), so a thermometer cell carries 5.3 fF a unit and the binary cells 11.6 (B3) to 57 fF a unit (B0), against the 0.83 fF a unit that the chains were sized for. The likely cause, which no run has isolated yet, is that the binary cells' edges then lag the thermometer cells', most at slow_hot where the switches are weakest, so that code 127 loses amplitude against code 128. `signoff/pending` holds it under the array until the binary chains are sized for their drawn load or their tracks are shortened. Pout in the study's bench falls from 7.25 dBm (schematic study, tt) to 6.34 dBm, because the drawn top plate carries 83 fF to vss a array (extraction of 13:13), mostly to the shields and the ring, besides the free place's unit, which the sizing does not count in the array's capacitance.
+
+The study's run was made in a copy of the tree whose command ran five transients at a time instead of two, and `doc/array_study.md` was written from its runs with `--reuse 1`.
+
+### Cost of an extracted transient
+
+Each of the study's transients of the four extracted arrays (6 cycles at a 5 ps step, default solver, five side by side) took 19.5 core-minutes on average, against 1.5 core-minutes that the CI budget allows a transient of the whole block, so the extracted block cannot be signed off within 60 minutes on 2 cores as drawn. The ratio study of 2026-12-20 on the schematic arrays ran the same bench 27 times in 3.5 minutes on eight cores, about a core-minute a transient. A command that times the extracted and schematic arrays alone and side by side and shorts one class of nets at a time is not finished in this release; its first runs, not kept in the project, read about 10.5 core-minutes for 5 cycles of the four extracted arrays alone (11,153 circuit equations, 1241 timepoints) against 0.8 for the schematic arrays (4,017 equations), and KLU, the benches' solver, took far longer on the extracted array than the default solver. `signoff/pending` holds the cost under the array.
+
 ### Warm start
 
 `tclsh eldtrim/eldtrim.tcl warm-start` (`make warm-start`) studies the first lever of the CI budget on the schematic block: a later run starts from every node voltage of an earlier run at a whole LO period, set by `.ic` without `uic`, with each inductor's current from a source that lets go after 1 ps. `doc/warm_start.rst` holds its table (40 transients, 31.7 core-minutes, 2026-12-20). A neighbouring phase code, the same run again and code 128 from code 127 pass at 3 cycles at every corner within the study's bounds, but larger steps need 4 or 5 cycles, and at slow_hot every warm operating point fell back to gmin stepping at about 0.5 core-minutes, so a 3-cycle later run there cost 0.90 core-minutes against 0.71 for 5 cycles from rest. The benches keep 5 cycles from rest.
