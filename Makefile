@@ -14,7 +14,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = scpa_unit scpa_unit_dummy scpa_switch scpa_slice16 scpa_array cml_buffer cml_to_cmos scpa_bias scpa_phase scpa
 
 .PHONY: all build size netlists placement layouts test block-cost sweep-code phase-sweep floorplan clean \
-	extract-array rails weights array-study warm-start
+	extract-array rails weights array-study array-cost warm-start
 
 all: build sweep-code
 
@@ -100,6 +100,9 @@ weights: extract-array
 
 array-study: extract-array
 	tclsh eldtrim/eldtrim.tcl study-ratio --array build/extracted/scpa_array.spice --output doc/array_study.md
+
+array-cost: extract-array
+	tclsh eldtrim/eldtrim.tcl array-cost
 
 # Warm start of later runs on the schematic block (outside CI)
 warm-start: size

@@ -456,10 +456,10 @@ The extracted array was measured by its own commands outside CI (README, Extract
      - threatens dnl_carry and dnl on the extracted block
      - None in this change. The binary chains must be sized for their drawn bottom-plate load, or their tracks and buses shortened, and the cause (the binary cells' edges lagging the thermometer cells') confirmed by a run that steps the binary load alone.
      - ``make array-study``, run of 2026-12-20 on the extraction of 13:13 (``doc/array_study.md``); held in ``signoff/pending`` under the array.
-   * - One transient of the four extracted arrays costs 19.5 core-minutes in the study's runs (6 cycles, five side by side), about 13 times the CI budget's 1.5 core-minutes a block transient, and the extraction holds 13.5 wire resistors a unit against the aim of 4.
-     - blocks CI within 60 minutes on 2 cores
-     - None in this change: the element count must come down in the layout (the switch cells' finger wiring, 5.3 wire resistors a unit on its own, and the vss net) before the block is assembled.
-     - The study's runs (``make array-study``, 2026-12-20); the command that times the arrays alone and side by side and shorts one class of nets at a time is not finished; held in ``signoff/pending`` under the array.
+   * - One 5-cycle transient of the four extracted arrays takes 9.70 core-minutes alone (11,153 equations, 1,241 timepoints, default solver) and the LO path adds 0.01, so a block transient projects to 9.7 core-minutes against the CI budget's 1.5, and the signed-off run to 524 core-minutes against 120. KLU, the benches' solver, stopped 0.32 ns into the extracted array's first cycle with a timestep too small. The extraction holds 13.5 wire resistors a unit against the aim of 4.
+     - blocks CI within 60 minutes on 2 cores, and the benches' solver on the extracted block
+     - None in this change. The element count must come down in the layout, the rails first: shorting the rails' wires in one array cut its run by 60 %, the bottom plates' by 48 %. The extracted benches need the default solver, or a KLU setting that runs the extracted netlist.
+     - ``eldtrim array-cost`` (``doc/array_cost.rst``), run of 2026-12-20 on the extraction of 12:59; held in ``signoff/pending`` under the array.
    * - The warm start of later runs passes the settling check and the study's bounds at 3 cycles only for small steps (the calibration's move, the same run again, code 128 from 127), and at slow_hot its operating point falls back to gmin stepping, so a 3-cycle later run costs 0.90 core-minutes against 0.71 for 5 cycles from rest.
      - the CI budget's first lever does not pay
      - Not adopted: the benches keep 5 cycles from rest, because the lever holds only for some runs and costs more at slow_hot.

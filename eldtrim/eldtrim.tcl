@@ -18,13 +18,14 @@ proc usage {{status 2}} {
     puts stderr "           \[--table FILE] \[--spec FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl check-sizes \[--table FILE] \[--spec FILE] \[--run FOLDER]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl study-ratio \[--ratios LIST] \[--table FILE] \[--output FILE] \[--run FOLDER]"
+    puts stderr "           \[--array NETLIST] \[--reuse 0|1]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl lo \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--table FILE]"
     puts stderr "           \[--cycles N] \[--phase CODE] \[--code CODE]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl calibrate|carry \[--header FILE] \[--netlist FILE] \[--dir FOLDER] \[--corner NAME]"
     puts stderr "           \[--phase CODE] \[--code CODE] \[--cycles N] \[--table FILE] \[--network FILE] \[--model 0|1]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl netlists NETLIST..."
     puts stderr "       tclsh eldtrim/eldtrim.tcl placement \[--plan FILE] \[--svg FILE]"
-    puts stderr "       tclsh eldtrim/eldtrim.tcl rails|weights|warm-start \[OPTIONS]  (each prints its own options on a bad one)"
+    puts stderr "       tclsh eldtrim/eldtrim.tcl rails|weights|array-cost|warm-start \[OPTIONS]  (each prints its own options on a bad one)"
     puts stderr "       tclsh eldtrim/eldtrim.tcl transient-study \[--search {SETTING FIRST LAST}] \[--hd3 CODE] \[--settings LIST]"
     puts stderr "           \[--start SETTING] \[--cycles N] \[--width N] \[--reuse 1] \[--output FILE] \[--netlist FILE]"
     puts stderr "       tclsh eldtrim/eldtrim.tcl block-cost \[--cycles N] \[--table FILE] \[--netlist FILE] \[--dir FOLDER]"
@@ -78,6 +79,9 @@ proc main {arguments} {
         }
         weights {
             set code [catch {package require eldtrim::weights; eldtrim::weights::main $rest} message]
+        }
+        array-cost {
+            set code [catch {package require eldtrim::cost; eldtrim::cost::main $rest} message]
         }
         warm-start {
             set code [catch {package require eldtrim::warm; eldtrim::warm::main $rest} message]

@@ -16,4 +16,5 @@ package ifneeded eldtrim::calibrate 0.1 [list source [file join $dir calibrate.t
 package ifneeded eldtrim::placement 0.1 [list source [file join $dir placement.tcl]]
 package ifneeded eldtrim::rails 0.1 [list source [file join $dir rails.tcl]]
 package ifneeded eldtrim::weights 0.1 [list source [file join $dir weights.tcl]]
+package ifneeded eldtrim::cost 0.1 [list source [file join $dir cost.tcl]]
 package ifneeded eldtrim::warm 0.1 [list source [file join $dir warm.tcl]]

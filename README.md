@@ -336,7 +336,17 @@ The study's run was made in a copy of the tree whose command ran five transients
 
 ### Cost of an extracted transient
 
-Each of the study's transients of the four extracted arrays (6 cycles at a 5 ps step, default solver, five side by side) took 19.5 core-minutes on average, against 1.5 core-minutes that the CI budget allows a transient of the whole block, so the extracted block cannot be signed off within 60 minutes on 2 cores as drawn. The ratio study of 2026-12-20 on the schematic arrays ran the same bench 27 times in 3.5 minutes on eight cores, about a core-minute a transient. A command that times the extracted and schematic arrays alone and side by side and shorts one class of nets at a time is not finished in this release; its first runs, not kept in the project, read about 10.5 core-minutes for 5 cycles of the four extracted arrays alone (11,153 circuit equations, 1241 timepoints) against 0.8 for the schematic arrays (4,017 equations), and KLU, the benches' solver, took far longer on the extracted array than the default solver. `signoff/pending` holds the cost under the array.
+`tclsh eldtrim/eldtrim.tcl array-cost` (`make array-cost`) times 5-cycle transients at tt and full code at the chosen settings (5 ps maximum step, one thread) into the stated network with an ideal LO of 30 ps edges, on the extracted array and on its schematic, one array and four (both phases and sides), alone and four side by side, projects the cost of a block transient and of the signed-off run's 48 full and 6 short transients, and writes `doc/array_cost.rst`. It fails when a block transient projects above 1.5 core-minutes, and then shorts the wires of one class of nets at a time to show where the factorisation goes. Its run of 2026-12-20 was made on the extraction of 12:59, before the rail straps were widened (3,310 wire resistors against 3,450 now):
+
+| run | equations | timepoints | core-minutes |
+|---|---|---|---|
+| one extracted array, alone / four side by side | 2,829 | 1,181 | 1.52 / 1.85 to 1.91 each |
+| one schematic array | 1,045 | 1,181 | 0.13 |
+| four extracted arrays | 11,153 | 1,241 | 9.70 |
+| four schematic arrays, default solver / KLU | 4,017 | 1,241 | 0.68 / 0.77 |
+| schematic block, KLU | 4,266 | 1,122 | 0.78 |
+
+A transient of the extracted block projects to 9.7 core-minutes against the budget's 1.5, and the signed-off run to 524 core-minutes against 120, so the block as drawn cannot be signed off within the CI budget. Factorisation takes 61 to 64 % of an extracted run. With one class of nets shorted in one array (1.61 core-minutes with none), the run costs 0.65 with the rails shorted, 0.83 with the bottom plates, 1.17 with the top plate, 1.19 with the data and LO lines and 1.37 with the switch chains' inner nets, so the rails, and above all vss, must come down first. KLU, the benches' solver, stopped 0.32 ns into the first cycle of the extracted array with a timestep too small after 19 core-minutes (93 Newton iterations a timepoint, against 2.8 with the default solver), so the extracted benches will need the default solver or a KLU setting that runs the extracted netlist. The study's transients of the four extracted arrays (6 cycles, five side by side) took 19.5 core-minutes each on a busy machine.
 
 ### Warm start
 
