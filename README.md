@@ -368,7 +368,7 @@ At PMOS/NMOS 4.5 the pull-up is 1.35 times stronger than the pull-down at small 
 
 ## CI cost
 
-`.ci/run` on a clean clone took 678 s on this machine with 8 cores on 2026-12-20: 16 s for `make build`, 274 s for `make test` and 385 s for `signoff run`. Every transient of the whole block at schematic level costs about 0.6 to 0.75 core-minutes of CPU, which the benches print. In `make test`, `tests/rf_block.test` runs 13 of them (the carry codes at three corners and a short run, 9.7 core-minutes in 1.8 minutes) and two more from the near-steady start, and `tests/model.test` runs four ideal-switch arrays and three transistor-level arrays. In `signoff run`, the rf bench runs 2 or 3 transients a corner and the carry bench 4, and the two fault entries rerun the rf bench at three corners (173 s together). The extracted scpa_slice16 holds 13 transistors (one for each finger), 28 cap_cmim, 198 wire resistors and 120 wire capacitors. The ratio study, the code sweep and the phase sweep do not run in CI.
+`.ci/run` on a clean clone of main took 561 s on this machine with 8 cores on 2026-12-20 at 12:57 (17 s for `make build`, 212 s for `make test`, 320 s for `signoff run`, 12 s for the extracted counts), and 1285 s on 2 cores (`taskset -c 0,1 bash .ci/run`, at 16:13, with other runs on the other six cores): 23 s for `make build`, 490 s for `make test`, 758 s for `signoff run` and 14 s for the extracted counts. Every transient of the whole block at schematic level costs about 0.6 to 0.75 core-minutes of CPU, which the benches print. In `make test`, `tests/rf_block.test` runs 13 of them (the carry codes at three corners and a short run, 9.7 core-minutes in 1.8 minutes) and two more from the near-steady start, and `tests/model.test` runs four ideal-switch arrays and three transistor-level arrays. In `signoff run`, the rf bench runs 2 or 3 transients a corner and the carry bench 4, and the two fault entries rerun the rf bench at three corners (173 s together). `.ci/run` prints the extracted elements of scpa_slice16 and scpa_array, in all and a unit. The ratio studies, the code sweep, the phase sweep and the commands of the extracted array (rails, weights, array-cost, warm-start) do not run in CI, but their tests do.
 
 `make block-cost` times one 5-cycle 0.9 GHz transient of the whole block at schematic level (4,262 circuit equations) at tt and full code, on one thread, with ngspice's default solver and with KLU side by side. Its run of 2026-12-20 at 06:03, with five other simulations on the machine, took 1122 timepoints with either solver, a count set by the 5 ps step limit, and 46.4 s of transient with the default solver against 41.7 s with KLU, and about 1 to 2 s for each operating point. An earlier run had read 39 s for KLU's operating point, but the runs' output then went through a pipe that eldtrim read one run at a time, which held the second run up. ngspice's output is now read as it comes.
 
