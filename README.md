@@ -64,7 +64,7 @@ Every netlist in `spice/` is written by hand and takes its sizes from `spice/scp
 | subcircuit | file | contents | ports |
 |---|---|---|---|
 | scpa_switch_k1 to scpa_switch_k16 | scpa_switch.spice | one parameterised chain (NAND2, two-inverter predriver, switch inverter on vdd_pa) for 1, 2, 4, 8 and 16 units | lo, d, bp, vdd, vdd_pa, vss |
-| scpa_array | scpa_array.spice | one side of one phase: 15 thermometer cells of 16 units, binary cells of 1, 2, 4 and 8 units, each unit its own cap_cmim, and 69 dummies (the layout's ring of 68 around the 16 x 16 grid and its one free place) | lo, th[14:0], bin[3:0], top, vdd, vdd_pa, vss |
+| scpa_array | scpa_array.spice | one side of one phase: 15 thermometer cells of 16 units, binary cells of 1, 2, 4 and 8 units, each unit its own cap_cmim, 68 dummies (the layout's ring around the 16 x 16 grid) and an always-off unit for the grid's free place (XF, bottom plate on vss) | lo, th[14:0], bin[3:0], top, vdd, vdd_pa, vss |
 | cml_buffer | cml_buffer.spice | npn13G2 pair (Nx 4) on 1750 ohm rppd loads, tail of 2 bias units | inp, inn, outp, outn, nbias, vdd_lo, vss |
 | cml_to_cmos | cml_to_cmos.spice | a DC-coupled NMOS pair on a PMOS mirror for each polarity, on one bias unit each, then two inverters a polarity with a keeper between the first inverters | inp, inn, lo, lob, nbias, vdd_lo, vss |
 | scpa_bias | scpa_bias.spice | the diode-connected bias unit that sinks ibias, and a MOS capacitor on its gate line | ibias, vss |
