@@ -330,7 +330,7 @@ Every thermometer cell carries 5.68 fF of wiring to the top plate but T1, T2, T3
 | slow_hot | -0.289 / +0.147 | +0.436 | +0.486 / +0.532 |
 | fast_cold | +0.213 / +0.083 | -0.129 | +0.197 / +0.219 |
 
-INL stays within the sizing target of 0.6 LSB at every corner, so the ratio stands. DNL at slow_hot is 0.436 LSB, against 0.05 in the schematic study and the dnl_carry row's 0.5. Each cell's bottom plate carries the capacitance of its tracks and bus, 57 to 113 fF a cell whatever its size (extraction of 13:13, capacitors from the cell's bottom-plate net to anything but the top plate), so a thermometer cell carries 5.3 fF a unit and the binary cells 11.6 (B3) to 57 fF a unit (B0), against the 0.83 fF a unit that the chains were sized for. The likely cause, which no run has isolated yet, is that the binary cells' edges then lag the thermometer cells', most at slow_hot where the switches are weakest, so that code 127 loses amplitude against code 128. `signoff/pending` holds it under the array until the binary chains are sized for their drawn load or their tracks are shortened. Pout in the study's bench falls from 7.25 dBm (schematic study, tt) to 6.34 dBm, because the drawn top plate carries 83 fF to vss a array (extraction of 13:13), mostly to the shields and the ring, besides the free place's unit, which the sizing does not count in the array's capacitance.
+At codes 127 and 128, INL stays within the sizing target of 0.6 LSB at every corner, so the ratio stands. DNL at slow_hot is 0.436 LSB, against 0.05 in the schematic study and the dnl_carry row's 0.5. The drawn array fails the dnl row at slow_hot at steps that the study does not run (into codes 17, 20, 32 and 48) and at 127 to 128 with the LO path, and the inl row there near code 19. Each cell's bottom plate carries the capacitance of its tracks and bus, 57 to 113 fF a cell whatever its size (extraction of 13:13, capacitors from the cell's bottom-plate net to anything but the top plate), so a thermometer cell carries 5.3 fF a unit and the binary cells 11.6 (B3) to 57 fF a unit (B0), against the 0.83 fF a unit that the chains were sized for. The likely cause, which no run has isolated yet, is that the binary cells' edges then lag the thermometer cells', most at slow_hot where the switches are weakest, so that code 127 loses amplitude against code 128. `signoff/pending` holds it under the array until the binary chains are sized for their drawn load or their tracks are shortened. Pout in the study's bench falls from 7.25 dBm (schematic study, tt) to 6.34 dBm, because the drawn top plate carries 83 fF to vss a array (extraction of 13:13), mostly to the shields and the ring, besides the free place's unit, which the sizing does not count in the array's capacitance.
 
 The study's run was made in a copy of the tree whose command ran five transients at a time instead of two, and `doc/array_study.md` was written from its runs with `--reuse 1`.
 
