@@ -455,7 +455,7 @@ The extracted array was measured by its own commands outside CI (README, Extract
    * - The ratio study on the drawn array reads DNL at code 128 of +0.436 LSB at slow_hot (INL -0.289 at 127 and +0.147 at 128), against 0.05 LSB in the schematic study and the dnl_carry row's 0.5, while tt and fast_cold read +0.065 and -0.129. Each cell's bottom plate carries 57 to 113 fF of track and bus capacitance whatever its size, 5.3 fF a unit for a thermometer cell but 11.6 (B3) to 57 fF a unit (B0) for the binary cells, against the 0.83 fF a unit that every chain was sized for.
      - fails dnl and inl at slow_hot
      - None in this change. The binary chains must be sized for their drawn bottom-plate load, or their tracks and buses shortened, and the cause (the binary cells' edges lagging the thermometer cells') confirmed by a run that steps the binary load alone.
-     - ``make array-study``, run of 2026-12-20 on the extraction of 13:13 (``doc/array_study.md``); held in ``signoff/pending`` under the array.
+     - ``make array-study``, run of 2026-12-20 on the extraction of 13:13 (``doc/array_study.md``), which runs codes 127, 128 and 255 only. No project run yet covers the failing steps. Held in ``signoff/pending`` under the array.
    * - One 5-cycle transient of the four extracted arrays takes 9.70 core-minutes alone (11,153 equations, 1,241 timepoints, default solver) and the LO path adds 0.01, so a block transient projects to 9.7 core-minutes against the CI budget's 1.5, and the signed-off run to 524 core-minutes against 120. KLU, the benches' solver, stopped 0.32 ns into the extracted array's first cycle with a timestep too small. The extraction holds 13.5 wire resistors a unit against the aim of 4.
      - blocks CI within 60 minutes on 2 cores, and the benches' solver on the extracted block
      - None in this change. The element count must come down in the layout, the rails first: shorting the rails' wires in one array cut its run by 60 %, the bottom plates' by 48 %. The extracted benches need the default solver, or a KLU setting that runs the extracted netlist.
